@@ -1,0 +1,46 @@
+NGSPICE        ?= ngspice
+NGSPICE_SHARE  ?= /usr/local/share/ngspice
+VLNGGEN        := $(NGSPICE_SHARE)/scripts/vlnggen
+
+BUILD          := build
+COSIM          := altzin_cal_cosim
+COSIM_SOURCES  := rtl/$(COSIM).v rtl/altzin_cal.sv
+COSIM_WORK     := $(BUILD)/vlnggen
+
+# Keep compiler flags from the environment out of the Verilator makefiles,
+# which would otherwise pick up host-specific options such as -march=native.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
+
+.PHONY: build setup test proof signoff sweep clean
+
+PYTHON         ?= python3
+CORNER         ?= typical
+
+build: $(BUILD)/$(COSIM).so
+
+setup:
+	$(PYTHON) -m pip install numpy scipy pytest matplotlib
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# One bench at one corner, while designing
+proof: build
+	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER)
+
+signoff: build
+	signoff run signoff/altzin.toml
+
+# Run vlnggen in its own empty folder, because it refuses to run beside a
+# stray inputs.h. It names the library after the first .v argument, so the
+# wrapper goes first.
+$(BUILD)/$(COSIM).so: $(COSIM_SOURCES)
+	rm -rf $(COSIM_WORK) $@
+	mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && $(NGSPICE) -b -- $(VLNGGEN) $(addprefix ../../,$(COSIM_SOURCES)) --top-module $(COSIM) -j 1
+	test -s $(COSIM_WORK)/$(COSIM).so
+	mv $(COSIM_WORK)/$(COSIM).so $@
+
+clean:
+	rm -rf $(COSIM_WORK) $(BUILD)/$(COSIM).so
+/root/.pyenv/libexec/pyenv-hooks: line 24: enable: cannot open shared object /root/.pyenv/libexec/pyenv-realpath.dylib: /root/.pyenv/libexec/pyenv-realpath.dylib: cannot open shared object file: No such file or directory

@@ -1,0 +1,46 @@
+.subckt altzin_core VDD VSS INP INN PH1 PH1B PH2 PH2B VGP VGN TAIL D1P D1N OAP OAN
+
+* INPUT CHOPPER
+* Transmission gates pass the 0.6 V bridge level at 1.08 V supply. Half-micron
+* channels keep R_on near 20 kohm at slow_cold with little charge to inject.
+* During reset PH1 and PH2 are both high, so XP and XN sit at the bridge midpoint.
+xchnpp XP PH1 INP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ INP to XP in phase 1
+xchppp XP PH1B INP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS twice as wide for equal R_on
+xchnnn XN PH1 INN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ INN to XN in phase 1
+xchpnn XN PH1B INN VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as above
+xchnpn XP PH2 INN VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ INN to XP in phase 2
+xchppn XP PH2B INN VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as above
+xchnnp XN PH2 INP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ INP to XN in phase 2
+xchpnp XN PH2B INP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as above
+
+* INPUT CAPACITORS
+* C_IN is 32 units of C_FB for the gain of 32. Bottom plate faces VG, so its
+* substrate capacitance costs noise and not input impedance.
+xcinp VGP XP cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
+xcinn VGN XN cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
+
+* FEEDBACK CAPACITORS
+xcfbp OAP VGP cap_cmim w=8.1u l=8.1u  $ one unit, 99.7 fF
+xcfbn OAN VGN cap_cmim w=8.1u l=8.1u  $ one unit, 99.7 fF
+
+* POSITIVE-FEEDBACK LOOP
+* Each output recharges the chopped node of the other side. The unit is a little
+* larger than C_FB to return C_X/(G-1) of the switch and wire load at X.
+xcpflp OAN XP cap_cmim w=8.15u l=8.15u  $ 100.9 fF
+xcpfln OAP XN cap_cmim w=8.15u l=8.15u  $ 100.9 fF
+
+* INPUT PAIR
+* Weak inversion at 0.5 uA for gm/I_D near 25. 20 um2 keeps flicker below the
+* thermal floor at 5 kHz with about 0.15 pF of gate capacitance.
+xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ interdigitated with xpinn
+xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ matched to xpinp
+
+* WIRE LOADS
+xwxp XP VSS cparasitic c=10f  $ chopper to C_IN and C_PFL
+xwxn XN VSS cparasitic c=10f
+xwvgp VGP VSS cparasitic c=15f  $ VG spans C_IN, C_FB, DAC and the pair
+xwvgn VGN VSS cparasitic c=15f
+xwoap OAP VSS cparasitic c=10f
+xwoan OAN VSS cparasitic c=10f
+
+.ends altzin_core

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the findings below were designed
+in from the start. Rows R1 to R10 come from that review. Rows S1 to S3 come from
+a second reading of the plan, and rows D1 to D4 are faults that simulation of the
+first transistor design turned up; they changed the plan and are reviewed in the
+same way. Severity is blocking (the chip fails its function), serious (a limit
+fails) or minor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Reset released while the chopper and DAC run stores one phase's input on
+       VG, so one chop parity is blind to the bridge and the search ends 10 to
+       40 mV off.
+     - blocking
+     - Neutral reset: all four chopper switches on (XP and XN at the bridge
+       midpoint), every DAC unit parked at vcall, C_FB shorted. RST falls at a
+       mid-phase edge; the C_FB switches open at least 20 ns before the chopper
+       and the DAC resume.
+     - ``proof``: ``settle_diff_mv`` and the final codes; ``clkgen``:
+       ``park_delay_ns`` (project row)
+   * - R2
+     - A plain demodulator at a Miller output loses about 13% of gain to the
+       re-settling at every chop edge.
+     - blocking
+     - Track-and-hold demodulator, tracking in the second half of each phase;
+       comparator at 75 us.
+     - ``proof``: ``held_error_pct`` (project row); ``loop`` with the
+       demodulator tracking and holding
+   * - R3
+     - A DAC that adds while DEC = 1 keeps the bit runs the search to code 127
+       or 0.
+     - blocking
+     - The DAC subtracts: on VGP a bit-1 unit sits at vcall while XP carries INP.
+     - ``polarity`` (project row): code 0 and code 127 give outputs of opposite,
+       correct signs; ``dac``: charge at codes 0, 64 and 127
+   * - R4
+     - The bench bridge's own 91 nV/rtHz is counted as amplifier noise.
+     - serious
+     - Noise bench with noiseless bridge arms and the same source impedance; the
+       bridge's share printed apart.
+     - ``noise``: ``vn_nv`` and ``vn_bridge_nv``
+   * - R5
+     - With a 10 Mohm source the PFL lowers the feedback factor near crossover.
+     - serious
+     - The margin with 10 Mohm is printed beside the locked row, which is
+       judged with the bench bridge.
+     - ``loop``: ``pm_10meg_deg``
+   * - R6
+     - X wired beside the same-side OA in the drawn core adds (G + 1) C_s to
+       C_res.
+     - serious
+     - Layout rule for the drawn core (no same-side X-OA adjacency, mirrored
+       couplings).
+     - Not built yet: the core layout is pending
+   * - R7
+     - The truncating search leaves up to 1 LSB, and a small StrongARM adds
+       2.6 mV.
+     - minor
+     - Comparator offset sigma at most 3 mV (12 um2 input pair).
+     - ``comp``: ``offset_mv`` over samples (project row)
+   * - R8
+     - The offset before calibration read from a clipped OUT is wrong.
+     - minor
+     - Printed as the final code's nulled offset plus the measured residue.
+     - ``proof``: ``offset_before_pos_mv``, ``offset_before_neg_mv``
+   * - R9
+     - The gain stretch (0.5%) is spent by finite gain, coupling, droop, loading
+       and the MIM ratio.
+     - minor
+     - Stated as a floor; the stretch row is printed.
+     - ``proof``: ``gain`` against ``gain_stretch``
+   * - R10
+     - A clipped output leaves 0.35 to 0.7 V across the pseudo-resistors, which
+       leak charge onto C_FB during the search.
+     - serious
+     - Pseudo-resistors and reset switches that stay shut with 0.7 V across:
+       two 80 um PMOS back to back, and a T-switch whose middle node is held at
+       VDD when off.
+     - ``vgbias``: ``charge_fc`` at fast_hot (project row)
+   * - S1
+     - An impedance read from the demodulated OUT misses the charge drawn while
+       X settles in the first half of each phase, so 60 Mohm reads as 1.3 Gohm.
+     - serious
+     - The zin bench multiplies OA by the chop polarity and averages over whole
+       phases, settling included. It prints the OUT-based figure beside it; on
+       the first design that figure read about 30 times too high.
+     - ``zin``: ``zin_mohm`` and ``zin_held_mohm``
+   * - S2
+     - Shorting XP to XN through one switch against the connected bridge stores
+       20/560 of the bridge offset on VG, and a +38.2 mV bridge then ends at
+       code 115.
+     - serious
+     - Designed in with R1: all four chopper switches on during reset, C_FB
+       switches released first.
+     - ``proof`` at both signs; ``clkgen``: ``park_delay_ns``
+   * - S3
+     - With EN tied high at power-up the logic is never reset and can wake in
+       the done state.
+     - serious
+     - EN low is an asynchronous reset of altzin_cal, released through a two-flop
+       synchroniser; the logic's enable is EN AND RDY, where RDY from the bias
+       stays low until the reference runs, so a supply ramp with EN high also
+       starts a calibration.
+     - ``startup`` (RDY after the ramp); the Icarus reset test is pending
+   * - D1
+     - NMOS on this kit has an Early voltage of only 1.5 to 3 V at low drain
+       voltage, so the two-stage OTA reached 63 dB and a gain error of 3%.
+     - serious
+     - Cascoded first-stage loads and a long second stage: 74 to 87 dB.
+     - ``proof``: ``gain``
+   * - D2
+     - With VG tied to OA (reset, or a DC operating point) the OTA has a second
+       stable state with both outputs at VDD and the pair cut off.
+     - blocking
+     - Small fixed currents into D1 turn the second stage on from that state.
+     - ``loop`` and ``noise`` operating points; ``proof`` enable
+   * - D3
+     - The common-mode loop, with a feedback factor of one, crossed at 630 kHz
+       with 3 degrees of margin.
+     - blocking
+     - Long-channel CMFB pairs and a nulling resistor in series with each
+       Miller capacitor: 62 to 79 degrees.
+     - ``loop``: ``cmfb_pm_deg``
+   * - D4
+     - The thin-oxide input pair leaks 1 to 5 pA from each gate, more than the
+       pseudo-resistors carry with a small voltage across, so VG has no
+       well-defined DC level over seconds.
+     - serious
+     - Open. Within a calibration and the following milliseconds VG drifts by
+       less than 1 mV per millisecond; a DC servo or a periodic re-centring reset
+       is needed for continuous operation. The AC benches set VG = OA, the state
+       that reset leaves.
+     - Listed on the pending list as ``vg_hold``

@@ -1,0 +1,88 @@
+// Offset calibration search and chop sequencing for the altzin front end.
+module altzin_cal (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       dec,
+    output logic       chop,
+    output logic       trk,
+    output logic       rst,
+    output logic       done,
+    output logic [6:0] dac
+);
+
+  typedef enum logic [2:0] {IDLE, RESET, SETTLE, SEARCH, FINISHED} step_t;
+
+  logic [1:0] sync;           // enable synchroniser
+  logic       ready;
+  step_t      step;
+  logic [1:0] count;          // phases spent in the step
+  logic [6:0] trial;          // one-hot bit under test
+  logic [6:0] code;
+  logic       reset_hold;
+  logic       chop_edge;
+
+  // ENABLE SYNCHRONISER
+  always_ff @(posedge clk or negedge en)
+    if (!en) sync <= 2'b00;
+    else     sync <= {sync[0], 1'b1};
+
+  assign ready = sync[1];
+
+  // SEQUENCE AND SEARCH
+  assign chop_edge = (step == IDLE) || trk;
+
+  always_ff @(posedge clk or negedge ready)
+    if (!ready) begin
+      step       <= IDLE;
+      count      <= 2'd0;
+      trial      <= 7'd64;
+      code       <= 7'd64;
+      chop       <= 1'b0;
+      trk        <= 1'b0;
+      reset_hold <= 1'b1;
+      done       <= 1'b0;
+    end else if (chop_edge) begin
+      chop <= !chop;
+      trk  <= 1'b0;
+
+      case (step)
+        IDLE: step <= RESET;
+
+        RESET:
+          if (count == 2'd3) begin
+            step  <= SETTLE;
+            count <= 2'd0;
+          end else count <= count + 2'd1;
+
+        SETTLE:
+          if (count == 2'd1) begin
+            step  <= SEARCH;
+            count <= 2'd0;
+          end else count <= count + 2'd1;
+
+        SEARCH: begin
+          code  <= (dec ? code : code & ~trial) | (trial >> 1);
+          trial <= trial >> 1;
+          if (trial[0]) begin
+            step <= FINISHED;
+            done <= 1'b1;
+          end
+        end
+
+        FINISHED: ;
+
+        default: step <= IDLE;
+      endcase
+    end else begin
+      trk <= 1'b1;
+      if (step == SETTLE && count == 2'd0) reset_hold <= 1'b0;
+    end
+
+  // OUTPUTS
+  // Force reset and mid-scale code while the synchroniser is low. A two-state
+  // simulation starts every flop at zero, and enable may not fall before the
+  // first clock edge.
+  assign rst = reset_hold || !ready;
+  assign dac = ready ? code : 7'd64;
+
+endmodule

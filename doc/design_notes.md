@@ -1,0 +1,36 @@
+# Design notes
+
+Each entry is a failure met while building the first transistor design, with its cause and the fix. Figures are from single-corner schematic runs unless stated.
+
+## OTA
+
+- **DC gain of 63 dB.** The first two-stage OTA had simple NMOS loads and a short second stage, and the closed-loop gain came out 2.6% low. NMOS on this kit has an Early voltage of only 1.5 to 3 V at 0.45 V drain voltage (PMOS has 10 to 57 V). We cascoded the first-stage loads and lengthened the second-stage NMOS to 8 um: 83 dB at typical, 87 dB at slow_cold and 74 dB at fast_hot, from an open-loop AC run of the OTA.
+- **Second stable state.** With VG tied to OA (during reset, or at a DC operating point) the solver found both outputs at VDD: the pair is cut off, D1 falls to ground and the second stage stays off. Two fixed 0.12 uA sources into D1 now turn the second stage on from that state.
+- **Common-mode loop at 3 degrees.** The CMFB senses the outputs directly, so its loop gain crosses near the second-stage pole (630 kHz). Long-channel (8 um) CMFB pairs cut its gain and a 208 kohm rppd in series with each Miller capacitor turns the right-half-plane zero into a left-half-plane one: 62 to 79 degrees over the corners, 79 to 88 degrees for the differential loop.
+
+## Virtual ground
+
+- **Reset switch leaking with a clipped output.** A single NMOS across C_FB moved 3.9 fC in 300 us at fast_hot once OA sat near 0.1 V, because its gate-source voltage is then only -0.1 V. Two NMOS in series still moved 1.2 fC. A T-switch, whose middle node a weak PMOS pulls to VDD when off, brought the charge to 0.04 fC.
+- **Operating point stalled by the pseudo-resistors.** Four off PMOS in series leave two internal nodes tied only to drains of off devices, and ngspice failed to find an operating point (gmin and source stepping, then transient stepping) in the loop bench. Two devices back to back with 80 um channels leak as little (0.14 fC in the R10 run at fast_hot) and converge.
+- **Gate leakage of the input pair.** The thin-oxide pair leaks 1 to 2.5 pA from each gate at typical and up to 5 pA at fast_hot (operating-point runs of one pair device). A pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so VG has no well-defined DC level over seconds. Within a calibration VG moves by less than 1 mV a millisecond. The fix (a DC servo, or a re-centring reset) is not built; the row `vg_hold` stays on the pending list, and the AC benches hold VG at OA, the state that reset leaves, with a 1 GH inductor.
+
+## Noise
+
+- **Flicker of the first-stage loads.** With 5 um2 NMOS loads the unchopped noise at 5 kHz was 196 nV/rtHz. Loads of 19 um2 brought it to 174 nV/rtHz. The pair's own flicker still puts the corner near 12 kHz, above the chop frequency, so the thermal floor that the noise row asks for (92 nV/rtHz, fitted under the flicker slope) is well below the total at 5 kHz. A larger pair costs gate leakage and noise gain; it is left for the next pass.
+
+## Benches and simulation
+
+- **Impedance read from OUT.** The first zin deck averaged the demodulated OUT, which skips the first half of each phase where X settles. On this design it read about 23 Gohm where OA times the chop polarity, averaged over whole phases, gives well under 1 Gohm.
+- **Time step too small in the whole circuit.** The proof transient stopped with a time step of 1e-18 s, every time on a CLK edge (1.08 to 4.53 ms into the run, depending on the settings) and with the circuit otherwise quiet; ngspice recorded no cause. A 20 ns answer delay of the logic, a tenfold smaller gmin, a larger iteration limit and a first-order method did not remove it, and a 0.25 us maximum step moved it. Saved waveforms showed the last time point landing exactly on the CLK source's breakpoint. CLK edges of 20 ns, starting off the 1 us grid (30.37 us), ran the whole proof at all three corners. The 20 ns logic delay was kept, since with 1 ns the logic also warned of outputs scheduled in the past.
+- **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
+- **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
+- **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
+- **Run time of the whole circuit.** The first DAC had 50 transistors a bit, 350 of the 570 in the proof, and the proof ran at about 6 minutes per simulated millisecond. The bit drivers were cut to 28 transistors; the low-side switch gate follows the high-side gate through one inverter.
+
+## Comparator timing
+
+- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 12 um2 input gates changed with the signal. The comparator clock is now NAND(TRK, CLK delayed by about 70 ns on its rising edge): it evaluates 75 us into a phase, stays evaluated through the chop edge and the hold half, and resets 50 us into the next phase, when OA drives OUT again.
+
+## Logic
+
+- **Done state restarting.** A first draft of the sequencer sent every unlisted state, the done state among them, back to idle, which would have restarted the search. It was found by reading the code before simulation; the done state is now handled on its own.
