@@ -15,6 +15,7 @@
 * LOGIC STAND-IN
 vclk clk_src 0 pulse(0 {vdd} 50u 5n 5n 24.995u 50u)
 rclk clk_src clk 1k
+cclk clk 0 100f
 vchop chop 0 pulse(0 {vdd} 50.01u 1n 1n 99.999u 200u)
 vtrk trk 0 pulse(0 {vdd} 100.01u 1n 1n 49.999u 100u)
 vrst rst 0 pwl(0 {vdd} 200.01u {vdd} 200.011u 0)

@@ -9,7 +9,7 @@ altzin DAC polarity at codes 0 and 127
 * signs are right.
 .param voff=-40m dac_code=0
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 10u {vdd})
 vexc exc 0 {vexc}
 rtopp exc bp 500k
 rbotp bp 0 500k

@@ -8,13 +8,20 @@ altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 .param ten2=2.9m tstep2=4.85m tend=5.65m
 .param voff1=40m voff2=-40m vstep=10m
 
+* The KLU solver: with the default sparse solver this transient stopped now and
+* then at a switching edge with a time step too small.
+.option klu
+
 * SUPPLY AND PINS
+* EN and CLK come through 1 kohm onto 100 fF of pad and wire.
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
 ven en_src 0 pwl(0 0 {ten1} 0 {ten1+5n} {vdd} {toff1} {vdd} {toff1+5n} 0 {ten2} 0 {ten2+5n} {vdd})
 ren en_src en 1k
+cen en 0 100f
 vclk clk_src 0 pulse(0 {vdd} 30.37u 20n 20n 24.98u 50u)
 rclk clk_src clk 1k
+cclk clk 0 100f
 
 * DAC LEVELS
 vcalh vcalh_src 0 {vcalh}

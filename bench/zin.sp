@@ -1,7 +1,8 @@
 altzin input impedance from the outputs with 0 and 10 Mohm differential source
 .include fixed_code.inc
 
-* A differential source of +10 mV, then -10 mV, around the bridge midpoint. Its
+* The supply ramps up from zero, so that the run starts from a trivial operating
+* point. A differential source of +10 mV, then -10 mV, around the bridge midpoint. Its
 * resistance is 1 ohm in the first run and 10 Mohm in the second. The output is
 * OA times the chop polarity, averaged over whole phases with their settling, so
 * that the charge drawn at each chop edge is counted; the demodulated OUT would
@@ -9,7 +10,7 @@ altzin input impedance from the outputs with 0 and 10 Mohm differential source
 * own charge-injection current.
 .param rsrc=1 vin=10m
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 {vexc/2}
 vsp sp mid pwl(0 {vin/2} 850u {vin/2} 851u {-vin/2})
 vsn mid sn pwl(0 {vin/2} 850u {vin/2} 851u {-vin/2})

@@ -37,14 +37,17 @@ xdetect_copy run pg VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.6
 xdetect_clear run enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Detector resistor, 1.64 MOhm
-xrdetect1 VDD rdetect1 VSS rppd w=0.5u l=400u b=0
-xrdetect2 rdetect1 rdetect2 VSS rppd w=0.5u l=400u b=0
-xrdetect3 rdetect2 rdetect3 VSS rppd w=0.5u l=400u b=0
-xrdetect4 rdetect3 rdetect4 VSS rppd w=0.5u l=400u b=0
-xrdetect5 rdetect4 rdetect5 VSS rppd w=0.5u l=400u b=0
-xrdetect6 rdetect5 rdetect6 VSS rppd w=0.5u l=400u b=0
-xrdetect7 rdetect6 rdetect7 VSS rppd w=0.5u l=400u b=0
-xrdetect8 rdetect7 detect_src VSS rppd w=0.5u l=400u b=0
+* Its body sits in an n-well at VDD, next to its own potential. With the body at
+* VSS the resistor model's internal nodes stood 1.2 V off their control node, and
+* the whole-circuit transient stalled at switching edges (time step too small).
+xrdetect1 VDD rdetect1 VDD rppd w=0.5u l=400u b=0
+xrdetect2 rdetect1 rdetect2 VDD rppd w=0.5u l=400u b=0
+xrdetect3 rdetect2 rdetect3 VDD rppd w=0.5u l=400u b=0
+xrdetect4 rdetect3 rdetect4 VDD rppd w=0.5u l=400u b=0
+xrdetect5 rdetect4 rdetect5 VDD rppd w=0.5u l=400u b=0
+xrdetect6 rdetect5 rdetect6 VDD rppd w=0.5u l=400u b=0
+xrdetect7 rdetect6 rdetect7 VDD rppd w=0.5u l=400u b=0
+xrdetect8 rdetect7 detect_src VDD rppd w=0.5u l=400u b=0
 
 * START-UP
 * The push goes into the NMOS diode, not the PMOS gates, so the detector sees the

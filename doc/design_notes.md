@@ -8,6 +8,20 @@ Each entry is a failure met while building the first transistor design, with its
 - **Second stable state.** With VG tied to OA (during reset, or at a DC operating point) the solver found both outputs at VDD: the pair is cut off, D1 falls to ground and the second stage stays off. Two fixed 0.12 uA sources into D1 now turn the second stage on from that state.
 - **Common-mode loop at 3 degrees.** The CMFB senses the outputs directly, so its loop gain crosses near the second-stage pole (630 kHz). Long-channel (8 um) CMFB pairs cut its gain and a 208 kohm rppd in series with each Miller capacitor turns the right-half-plane zero into a left-half-plane one: 62 to 79 degrees over the corners, 79 to 88 degrees for the differential loop.
 
+## Bias
+
+- **Output current three times too high.** Long NMOS in weak inversion has poor output resistance here (+38% from 0.2 to 0.9 V at L = 4 um), so the first mirrors tracked the pin voltage. The outputs now come from a PMOS copy into a strong-inversion 0.5/40 um NMOS mirror cascoded from VCM, and the core devices are self-cascodes.
+- **Mirror ratio moving with the corner (3.8 to 4.9).** Devices scaled by width shift their threshold differently at each corner; identical unit devices with m= fixed it.
+- **RDY before the current.** The start-up current that pulled the PMOS gates down also satisfied the run detector, so RDY rose 17 ns after EN with almost no output current. The start-up now pushes into the NMOS diode and the detector compares PMOS copies only.
+- **No start at slow_cold.** With the push on the NMOS side, a core cascode gated by VCM (zero until the core runs) made a second zero-current state; self-cascodes gated from the NMOS diode removed it.
+- **54 nA disabled at fast_hot.** The wide core device leaked through the gate pull-up; a short-channel footer switch under the core resistor, driven by EN, cut it.
+
+## Comparator
+
+- **Offset sigma 3.17 mV.** With a 4 um2 pair and 0.5 um2 latch devices the latch offsets were divided by a gain of only about 3. A 24 um2 pair and 6 um2 latch devices give 1.36 mV over 20 samples at typical.
+- **Decisions not monotonic near zero.** The SR latch sat directly on the StrongARM outputs; equal inverters now buffer both sides.
+- **Latch flipping before CK rose.** ngspice's default truncation tolerance took nanosecond steps across the clock edges; the comparator bench sets trtol = 1.
+
 ## Virtual ground
 
 - **Reset switch leaking with a clipped output.** A single NMOS across C_FB moved 3.9 fC in 300 us at fast_hot once OA sat near 0.1 V, because its gate-source voltage is then only -0.1 V. Two NMOS in series still moved 1.2 fC. A T-switch, whose middle node a weak PMOS pulls to VDD when off, brought the charge to 0.04 fC.
@@ -21,7 +35,11 @@ Each entry is a failure met while building the first transistor design, with its
 ## Benches and simulation
 
 - **Impedance read from OUT.** The first zin deck averaged the demodulated OUT, which skips the first half of each phase where X settles. On this design it read about 23 Gohm where OA times the chop polarity, averaged over whole phases, gives well under 1 Gohm.
-- **Time step too small in the whole circuit.** The proof transient stopped with a time step of 1e-18 s, every time on a CLK edge (1.08 to 4.53 ms into the run, depending on the settings) and with the circuit otherwise quiet; ngspice recorded no cause. A 20 ns answer delay of the logic, a tenfold smaller gmin, a larger iteration limit and a first-order method did not remove it, and a 0.25 us maximum step moved it. Saved waveforms showed the last time point landing exactly on the CLK source's breakpoint. CLK edges of 20 ns, starting off the 1 us grid (30.37 us), ran the whole proof at all three corners. The 20 ns logic delay was kept, since with 1 ns the logic also warned of outputs scheduled in the past.
+- **Time step too small in the whole circuit.** The proof transient stopped with a time step of 1e-18 s and no recorded cause, at a switching edge somewhere between 0.5 and 5.4 ms depending on the settings. A larger gmin, a larger iteration limit, a tighter truncation tolerance, a second-order method and smaller maximum steps only moved the failure. Runs cut short at a failing edge showed three contributors, each removed in turn:
+  - The RDY detector's 1.6 Mohm rppd string hung from VDD with its body at VSS, so the resistor model's internal nodes stood 1.2 V off their control node and warned of it (vmax) just before each failure. With ideal resistors, or with the string's body in an n-well at VDD, the failing edge passed; the body is now at VDD.
+  - Stack nodes in the comparator's latch and in the gates of the clock generator and DAC had only their junction charge; 1 fF wire loads were added.
+  - The default sparse solver: with KLU the same failing edge passed, so the proof deck selects KLU (the noise bench can't use it).
+  The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
 - **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
@@ -29,7 +47,7 @@ Each entry is a failure met while building the first transistor design, with its
 
 ## Comparator timing
 
-- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 12 um2 input gates changed with the signal. The comparator clock is now NAND(TRK, CLK delayed by about 70 ns on its rising edge): it evaluates 75 us into a phase, stays evaluated through the chop edge and the hold half, and resets 50 us into the next phase, when OA drives OUT again.
+- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. A first fix kept the comparator evaluated through the hold half and reset it 50 us into the next phase; the held OUT then drooped with the gate leakage of the evaluated input pair, whose drains sit at opposite rails, by 0.12% at slow_cold and 4.2% at fast_hot. The comparator now resets itself a few gate delays after it decides, while OUT still tracks, and stays reset until CK falls; the comparator clock is NAND(TRK, CLK delayed by about 70 ns on its rising edge), which can't glitch at a chop edge.
 
 ## Logic
 
