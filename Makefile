@@ -11,7 +11,7 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof signoff sweep clean
+.PHONY: build setup test proof signoff clean
 
 PYTHON         ?= python3
 CORNER         ?= typical
@@ -43,4 +43,3 @@ $(BUILD)/$(COSIM).so: $(COSIM_SOURCES)
 
 clean:
 	rm -rf $(COSIM_WORK) $(BUILD)/$(COSIM).so
-/root/.pyenv/libexec/pyenv-hooks: line 24: enable: cannot open shared object /root/.pyenv/libexec/pyenv-realpath.dylib: /root/.pyenv/libexec/pyenv-realpath.dylib: cannot open shared object file: No such file or directory

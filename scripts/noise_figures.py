@@ -3,7 +3,7 @@ import sys
 import numpy as np
 from scipy.optimize import curve_fit
 
-from waveforms import BadWaveform, read_columns
+from waveforms import BadWaveform, print_figures, read_columns
 
 CHOP_HZ = 5e3
 
@@ -60,17 +60,8 @@ def read_spectrum(path):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: noise_figures.py QUIET_SPECTRUM NOISY_SPECTRUM", file=sys.stderr)
-        return 2
-    try:
-        found = figures(read_spectrum(argv[1]), read_spectrum(argv[2]))
-    except BadWaveform as error:
-        print(f"noise_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("noise_figures.py", argv[1:], "QUIET_SPECTRUM NOISY_SPECTRUM",
+                         lambda quiet, noisy: figures(read_spectrum(quiet), read_spectrum(noisy)))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from waveforms import BadWaveform, crossings, mean_from_integral, read_columns, value_at
+from waveforms import BadWaveform, crossings, mean_from_integral, print_figures, read_columns, value_at
 
 BITS = [f"v(xdut.d{bit})" for bit in range(6, -1, -1)]
 COLUMNS = ["out", "out_integral", "supply_integral", "emf", "v(done)", "v(en)", "v(clk)", *BITS]
@@ -133,17 +133,7 @@ def figures(data):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: proof_figures.py PROOF_DATA", file=sys.stderr)
-        return 2
-    try:
-        found = figures(read_columns(argv[1], COLUMNS))
-    except BadWaveform as error:
-        print(f"proof_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("proof_figures.py", argv[1:], "PROOF_DATA", lambda path: figures(read_columns(path, COLUMNS)))
 
 
 if __name__ == "__main__":

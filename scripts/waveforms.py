@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 
@@ -58,3 +60,18 @@ def mean_from_integral(time, integral, start, stop):
     if not time[0] <= start < stop <= time[-1]:
         raise BadWaveform(f"window {start * 1e6:.1f} to {stop * 1e6:.1f} us lies outside the run")
     return float((np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start))
+
+
+def print_figures(program, arguments, usage, compute):
+    """Print 'name = value' lines from compute(*arguments); exit codes 2 for usage, 1 for a bad input."""
+    if len(arguments) != len(usage.split()):
+        print(f"usage: {program} {usage}", file=sys.stderr)
+        return 2
+    try:
+        found = compute(*arguments)
+    except BadWaveform as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
