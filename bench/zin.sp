@@ -8,6 +8,7 @@ altzin input impedance from the outputs with 0 and 10 Mohm differential source
 * that the charge drawn at each chop edge is counted; the demodulated OUT would
 * skip the first half of each phase. The +-10 mV difference cancels the chopper's
 * own charge-injection current.
+.option klu
 .param rsrc=1 vin=10m
 
 vdd vdd 0 pwl(0 0 10u {vdd})

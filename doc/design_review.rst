@@ -92,8 +92,8 @@ fails) or minor.
        X settles in the first half of each phase, so 60 Mohm reads as 1.3 Gohm.
      - serious
      - The zin bench multiplies OA by the chop polarity and averages over whole
-       phases, settling included. It prints the OUT-based figure beside it; on
-       the first design that figure read about 30 times too high.
+       phases, settling included. It prints the OUT-based figure beside it,
+       which reads 24 times too high at typical and negative at slow_cold.
      - ``zin``: ``zin_mohm`` and ``zin_held_mohm``
    * - S2
      - Shorting XP to XN through one switch against the connected bridge stores
@@ -111,7 +111,9 @@ fails) or minor.
        synchroniser; the logic's enable is EN AND RDY, where RDY from the bias
        stays low until the reference runs, so a supply ramp with EN high also
        starts a calibration.
-     - ``startup`` (RDY after the ramp); the Icarus reset test is pending
+     - ``logic`` (``logic_reset`` row): Icarus from unknown flops with EN low
+       from time zero, and EN falling mid-search; ``startup`` for RDY after
+       the ramp
    * - D1
      - NMOS on this kit has an Early voltage of only 1.5 to 3 V at low drain
        voltage, so the two-stage OTA reached 63 dB and a gain error of 3%.

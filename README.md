@@ -32,12 +32,12 @@ signoff/pending lists every row that is not met or not built yet, with its reaso
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (`signoff help`). Set up, then run the proof and the tests:
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (`signoff help`). Set up, then run the tests and the whole sign-off:
 
     make setup build
-    make proof test
+    make test signoff
 
-`make test` runs the measurement scripts' tests. `signoff run signoff/altzin.toml` (or `make signoff`) runs every bench at every corner and judges each figure against the locked limits; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs the measurement scripts' tests. `make signoff` runs `signoff run signoff/altzin.toml`, which runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. While designing, `make proof CORNER=slow_cold` runs the whole-circuit proof at one corner.
 
 ## Layout of the repository
 

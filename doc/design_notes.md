@@ -39,6 +39,7 @@ Each entry is a failure met while building the first transistor design, with its
   - The RDY detector's 1.6 Mohm rppd string hung from VDD with its body at VSS, so the resistor model's internal nodes stood 1.2 V off their control node and warned of it (vmax) just before each failure. With ideal resistors, or with the string's body in an n-well at VDD, the failing edge passed; the body is now at VDD.
   - Stack nodes in the comparator's latch and in the gates of the clock generator and DAC had only their junction charge; 1 fF wire loads were added.
   - The default sparse solver: with KLU the same failing edge passed, so the proof deck selects KLU (the noise bench can't use it).
+  - At slow_cold the run still stopped at a CLK edge at 4.4 ms. CLK and EN had come through 1 kohm onto nothing but the gate loads; the benches now add 100 fF of pad and wire on each pin, and the proof runs through at all three corners (`signoff sim` of `proof` at each corner, schematic).
   The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
