@@ -15,6 +15,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS 
 
 PYTHON         ?= python3
 CORNER         ?= typical
+JOBS           ?= $(shell nproc)
 
 build: $(BUILD)/$(COSIM).so
 
@@ -26,10 +27,10 @@ test:
 
 # One bench at one corner, while designing
 proof: build
-	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER)
+	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
 
 signoff: build
-	signoff run signoff/altzin.toml
+	signoff run signoff/altzin.toml -j $(JOBS)
 
 # Run vlnggen in its own empty folder, because it refuses to run beside a
 # stray inputs.h. It names the library after the first .v argument, so the
