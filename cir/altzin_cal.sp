@@ -2,11 +2,7 @@
 
 * INPUT BRIDGES
 ainput [DEC ENO CLKO] [dec_bit en_bit clk_bit] cal_input
-* The logic sees an input 10 ns after it crosses VDD/2, as through an input
-* buffer. With 1 ns, slow_cold mismatch samples of the proof stopped with a time
-* step too small, and no node named, just after the comparator's decision, a
-* falling CLK or the enable reached the logic.
-.model cal_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10n fall_delay=10n
+.model cal_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * LOGIC
 * Port order follows the wrapper vectors, most significant bit first:

@@ -40,7 +40,14 @@ Each entry is a failure met while building the first transistor design, with its
   - Stack nodes in the comparator's latch and in the gates of the clock generator and DAC had only their junction charge; 1 fF wire loads were added.
   - The default sparse solver: with KLU the same failing edge passed, so the proof deck selects KLU (the noise bench can't use it).
   - At slow_cold the run still stopped at a CLK edge at 4.4 ms. CLK and EN had come through 1 kohm onto nothing but the gate loads; the benches now add 100 fF of pad and wire on each pin, and the proof runs through at all three corners (`signoff sim` of `proof` at each corner, schematic).
-  - With mismatch at slow_cold, four of five samples still stopped, at 0.23, 0.96, 1.83 and 3.28 ms. The step fell to 6.25e-19 s, and ngspice named no node. Each failure came just after a logic input changed: 10 ns after a falling CLK, about 90 ns after a rising CLK (the comparator's decision), or as the enable rose. A tighter truncation tolerance (trtol = 1) failed at the same edge. The trapezoidal method failed sooner in every sample, and so did reltol = 1e-3. A 30 to 70% band on the logic's input bridges ran these samples through but stopped the nominal slow_cold run at 0.93 ms. Delaying the logic's inputs by 10 ns after they cross VDD/2, in place of 1 ns, ran the four samples past their failing edges; a logic answer delay of 50 ns did not. The inputs now have the 10 ns delay, and the logic still answers 30 ns after a CLK edge.
+  - Open: with mismatch at slow_cold, samples 1 to 4 of the proof still stop, at 3.28, 1.83, 0.96 and 0.23 ms. The step falls to 6.25e-19 s and ngspice names no node. Each failure comes just after one of the logic's inputs changes: 10 ns after a falling CLK, about 90 ns after a rising CLK (the comparator's decision), or as the enable rises. The nominal runs at all three corners and typical samples 1 to 3 run through. We recorded these attempts, each on the failing samples cut short after their failing edge, then in whole runs:
+    1. A tighter truncation tolerance (trtol = 1): failed at the same edge.
+    2. The trapezoidal method: failed sooner in every sample and in the nominal slow_cold run.
+    3. reltol = 1e-3 for the proof alone: failed within the first 5 us.
+    4. A 30 to 70% band on the logic's input bridges: the four samples ran past their edges, but the nominal slow_cold run stopped at 0.93 ms and typical sample 3 at 1.06 ms.
+    5. Inputs delayed by 10 ns in place of 1 ns: the four samples ran past their edges, but the nominal fast_hot run stopped at 2.36 ms and typical sample 1 at 1.13 ms.
+    6. A logic answer delay of 50 ns in place of 20 ns: sample 2 stopped at 41 us, as the enable rose.
+  Each change moved the failures rather than removing them, so the bridges stay as they were, where every nominal run finishes. The gain and offset rows, which run five mismatch samples at each corner, stay on the pending list until the cause is found.
   The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
