@@ -15,20 +15,35 @@ The chop rate is 5 kHz: a phase is two CLK periods. The demodulator tracks in th
 
 ## Results
 
-Figures from `signoff sim` runs of the benches named, on the schematic (no block is drawn yet), at the typical corner unless a corner is given. The locked limits are the specification's; the last column says how far inside or outside each figure lies.
+Every figure below comes from the schematic (no block is drawn yet), simulated by `signoff sim signoff/altzin.toml BENCH` on 2026-12-20 at the three locked corners, typical / slow_cold / fast_hot, without mismatch unless stated. The limits are the specification's locked rows.
 
-| Figure | Value | Run | Source | Limit |
-|---|---|---|---|---|
-| Whole circuit, +40 and -40 mV bridges, then +-10 mV steps (limit_use) | pending | `proof` | schematic | at most 1 |
-| Input impedance | 769 Mohm | `zin` | schematic | at least 300 Mohm |
-| Loop phase margin, differential / common mode | 87 / 66 deg | `loop` | schematic | at least 55 deg |
-| Loop phase margin with a 10 Mohm source | 56 deg | `loop` | schematic | printed only |
-| Input-referred thermal noise at 5 kHz | 92 nV/rtHz | `noise` | schematic | at most 120 nV/rtHz |
-| Pseudo-resistor charge at 0.7 V, 300 us, fast_hot | 0.14 fC | `vgbias` | schematic | at most 0.2 fC |
-| DAC charge step | -4.57 fC | `dac` | schematic | printed only |
-| Chopper phase non-overlap / release order | 33 / 66 ns | `clkgen` | schematic | above 0 |
+| Figure | typical / slow_cold / fast_hot | Bench | Limit |
+|---|---|---|---|
+| Whole circuit, +40 and -40 mV bridges then +-10 mV steps (limit_use) | 0.294 / 0.265 / 0.531 | `proof` | at most 1 |
+| Gain, bridge EMF to demodulated output | 31.84 / 31.88 / 31.66 V/V | `proof` | 31.36 to 32.64 |
+| Offset after calibration, worse bridge | 440 / 397 / 600 uV | `proof` | at most 1500 uV |
+| Final codes, +40 / -40 mV bridge | 119 / 7 at each corner | `proof` | printed |
+| Enable to calibrated output | 1.54 ms at each corner | `proof` | at most 5 ms |
+| Supply current, calibrated and chopping | 4.33 / 3.64 / 5.31 uA | `proof` | at most 10 uA at typical |
+| Whole-period OUT against the held value | 0.058 / 0.054 / 0.031 % | `proof` | at most 0.1 % |
+| Input impedance | 763 / 799 / 513 Mohm | `zin` | at least 300 Mohm |
+| Input-referred thermal noise at 5 kHz | 91.9 / 86.9 / 106.2 nV/rtHz | `noise` | at most 120 nV/rtHz |
+| Total unchopped noise at 5 kHz, with flicker | 174 / 167 / 186 nV/rtHz | `noise` | printed |
+| Bench bridge noise, printed apart | 91.0 / 85.2 / 97.3 nV/rtHz | `noise` | printed |
+| Differential loop phase margin | 87.1 / 87.4 / 86.7 deg | `loop` | at least 55 deg |
+| Common-mode loop phase margin | 65.7 / 84.6 / 60.7 deg | `loop` | at least 55 deg |
+| Differential margin with a 10 Mohm source | 55.7 / 56.8 / 55.6 deg | `loop` | printed |
+| Bias start-up after a 1 us supply ramp | 6.6 / 8.5 / 5.4 us | `startup` | at most 200 us |
+| Bias start-up after a 1 ms supply ramp | settled before the supply reaches 90% | `startup` | at most 200 us |
+| Pseudo-resistor charge, 0.7 V for 300 us | 0.14 fC at fast_hot | `vgbias` | at most 0.2 fC |
+| Comparator offset, 20 mismatch samples | sigma 1.36 mV at typical | `comp` | at most 3 mV |
+| Output at code 0 and code 127 (subtracting DAC) | +-173 / +-169 / +-178 mV | `polarity` | opposite, correct signs |
+| DAC charge per code step | -4.57 / -5.00 / -4.13 fC | `dac` | printed |
+| Chopper phase non-overlap | 33 / 42 / 31 ns | `clkgen` | above 0 |
+| C_FB switches open before the chopper leaves reset | 66 / 85 / 58 ns | `clkgen` | above 0 |
+| Logic outputs unknown after reset (Icarus) | 0 | `logic` | 0 |
 
-signoff/pending lists every row that is not met or not built yet, with its reason.
+The gain and offset rows also run five mismatch samples at each corner. Typical samples 1 to 3 finish inside the limits (gain 31.83 to 31.90, offset at most 538 uV), but slow_cold samples 1 to 4 stop with a time step too small, so both rows stay on the pending list. The stretch rows are not met: the input impedance is 513 Mohm at fast_hot against 1 Gohm, and the gain 31.66 at fast_hot against 31.84 to 32.16. signoff/pending lists every row that is not met or not built yet, with its reason.
 
 ## Running it
 

@@ -47,7 +47,7 @@ Each entry is a failure met while building the first transistor design, with its
     4. A 30 to 70% band on the logic's input bridges: the four samples ran past their edges, but the nominal slow_cold run stopped at 0.93 ms and typical sample 3 at 1.06 ms.
     5. Inputs delayed by 10 ns in place of 1 ns: the four samples ran past their edges, but the nominal fast_hot run stopped at 2.36 ms and typical sample 1 at 1.13 ms.
     6. A logic answer delay of 50 ns in place of 20 ns: sample 2 stopped at 41 us, as the enable rose.
-  Each change moved the failures rather than removing them, so the bridges stay as they were, where every nominal run finishes. The gain and offset rows, which run five mismatch samples at each corner, stay on the pending list until the cause is found.
+  Each change moved the failures rather than removing them, so the bridges stay as they were, where every nominal run finishes. A run of the proof with +-38.2 mV bridges at typical, outside sign-off, also stopped, at 0.26 ms on a falling CLK edge. With the comparator's clock held low the same run passed that edge, so the comparator's clocked transitions are the next place to look; 1 fF of wire load on its five logic nodes (ck_bar, decided, finished, finished_n, evaluate) let this run pass the edge but moved the slow_cold sample 4 failure to another edge, at 0.26 ms. The gain and offset rows, which run five mismatch samples at each corner, stay on the pending list until the cause is found.
   The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
