@@ -43,7 +43,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | C_FB switches open before the chopper leaves reset | 66 / 85 / 58 ns | `clkgen` | above 0 |
 | Logic outputs unknown after reset (Icarus) | 0 | `logic` | 0 |
 
-The gain and offset rows also run five mismatch samples at each corner. Typical samples 1 to 5 finish inside the limits (gain 31.79 to 31.90, offset at most 538 uV), but slow_cold samples 1 to 4 and fast_hot sample 2 stop with a time step too small, so both rows stay on the pending list. One typical sample reads 0.105% on the held-output figure, which the project row judges only without mismatch. The stretch rows are not met: the input impedance is 513 Mohm at fast_hot against 1 Gohm, and the gain 31.66 at fast_hot against 31.84 to 32.16. signoff/pending lists every row that is not met or not built yet, with its reason.
+The gain and offset rows also run five mismatch samples at each corner. In the CI run of `signoff run` (2026-12-20), the typical samples and fast_hot samples 1, 3, 4 and 5 finish inside the limits (gain 31.60 to 31.90, offset at most 844 uV), but all five slow_cold samples and fast_hot sample 2 stop with a time step too small, so both rows stay on the pending list. One typical sample reads 0.105% on the held-output figure, which the project row judges only without mismatch. The stretch rows are not met: the input impedance is 513 Mohm at fast_hot against 1 Gohm, and the gain 31.66 at fast_hot against 31.84 to 32.16. signoff/pending lists every row that is not met or not built yet, with its reason.
 
 ## Running it
 

@@ -40,7 +40,7 @@ Each entry is a failure met while building the first transistor design, with its
   - Stack nodes in the comparator's latch and in the gates of the clock generator and DAC had only their junction charge; 1 fF wire loads were added.
   - The default sparse solver: with KLU the same failing edge passed, so the proof deck selects KLU (the noise bench can't use it).
   - At slow_cold the run still stopped at a CLK edge at 4.4 ms. CLK and EN had come through 1 kohm onto nothing but the gate loads; the benches now add 100 fF of pad and wire on each pin, and the proof runs through at all three corners (`signoff sim` of `proof` at each corner, schematic).
-  - Open: with mismatch at slow_cold, samples 1 to 4 of the proof still stop, at 3.28, 1.83, 0.96 and 0.23 ms, and fast_hot sample 2 at 1.26 ms. The step falls to 6.25e-19 s and ngspice names no node. Each failure comes just after one of the logic's inputs changes: 10 ns after a falling CLK, about 90 ns after a rising CLK (the comparator's decision), or as the enable rises. The nominal runs at all three corners and typical samples 1 to 3 run through. We recorded these attempts, each on the failing samples cut short after their failing edge, then in whole runs:
+  - Open: with mismatch at slow_cold, samples 1 to 4 of the proof still stop, at 3.28, 1.83, 0.96 and 0.23 ms, sample 5 at 4.61 ms and fast_hot sample 2 at 1.26 ms (the CI run of `signoff run`). The step falls to 6.25e-19 s and ngspice names no node. Each failure comes just after one of the logic's inputs changes: 10 ns after a falling CLK, about 90 ns after a rising CLK (the comparator's decision), or as the enable rises. The nominal runs at all three corners and typical samples 1 to 3 run through. We recorded these attempts, each on the failing samples cut short after their failing edge, then in whole runs:
     1. A tighter truncation tolerance (trtol = 1): failed at the same edge.
     2. The trapezoidal method: failed sooner in every sample and in the nominal slow_cold run.
     3. reltol = 1e-3 for the proof alone: failed within the first 5 us.
