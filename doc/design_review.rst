@@ -102,8 +102,9 @@ fails) or minor.
      - serious
      - Designed in with R1: all four chopper switches on during reset, C_FB
        switches released first.
-     - ``proof`` at +-40 mV: codes 119 and 7, settle phases within 0.12 mV
-       of each other; ``clkgen``: ``park_delay_ns``. A +-38.2 mV proof
+     - ``proof`` at +-40 mV without mismatch: codes 119 and 7, settle phases
+       within 0.12 mV of each other at OUT (up to 4.4 mV in the typical
+       mismatch samples); ``clkgen``: ``park_delay_ns``. A +-38.2 mV proof
        stopped on the time-step failure in the design notes.
    * - S3
      - With EN tied high at power-up the logic is never reset and can wake in

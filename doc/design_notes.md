@@ -49,6 +49,8 @@ Each entry is a failure met while building the first transistor design, with its
     6. A logic answer delay of 50 ns in place of 20 ns: sample 2 stopped at 41 us, as the enable rose.
   Each change moved the failures rather than removing them, so the bridges stay as they were, where every nominal run finishes. A run of the proof with +-38.2 mV bridges at typical, outside sign-off, also stopped, at 0.26 ms on a falling CLK edge. With the comparator's clock held low the same run passed that edge, so the comparator's clocked transitions are the next place to look; 1 fF of wire load on its five logic nodes (ck_bar, decided, finished, finished_n, evaluate) let this run pass the edge but moved the slow_cold sample 4 failure to another edge, at 0.26 ms. The gain and offset rows, which run five mismatch samples at each corner, stay on the pending list until the cause is found.
   The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
+- **Impedance bench stopped at typical.** The zin transient stopped with a time step too small at 0.9 ms, at a chop edge, with the 1 ohm source (trouble named at the input node), while slow_cold and fast_hot ran through. The zin deck now selects KLU, as the proof does, and runs at all three corners (`signoff sim` of `zin`, schematic: 763, 799 and 513 Mohm).
+- **Whole-circuit runs cut off by the run limit.** With eight simulations sharing the machine, a proof run takes about 30 minutes, and sign-off's default limit of 30 minutes a run stopped the nominal proofs of one CI try before they wrote their data. The proof and zin benches now allow 90 and 60 minutes.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
 - **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
