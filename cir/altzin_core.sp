@@ -30,10 +30,10 @@ xcpflp OAN XP cap_cmim w=8.15u l=8.15u  $ 100.9 fF
 xcpfln OAP XN cap_cmim w=8.15u l=8.15u  $ 100.9 fF
 
 * INPUT PAIR
-* Weak inversion at 0.5 uA for gm/I_D near 25. 20 um2 keeps flicker below the
-* thermal floor at 5 kHz with about 0.15 pF of gate capacitance.
-xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ interdigitated with xpinn
-xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ matched to xpinp
+* Weak inversion, 180 um2 a side to bring the pair's flicker at the 5 kHz chop
+* down to its thermal floor. Twelve 5 um fingers, interdigitated in the core.
+xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ interdigitated with xpinn
+xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ matched to xpinp
 
 * WIRE LOADS
 xwxp XP VSS cparasitic c=10f  $ chopper to C_IN and C_PFL
