@@ -1,6 +1,6 @@
 * Testbench rig: the CCIA with its bias, clock generator and comparator, clocked
 * by sources that stand in for the calibration logic with a fixed DAC code. They
-* switch 10 ns after each CLK edge, as the logic's bridges do, and play its
+* switch 30 ns after each CLK edge starts, as the logic's bridges do, and play its
 * sequence: reset until the mid-phase edge at 200 us, then chopping with the
 * demodulator tracking in the second half of each phase. CLK runs at 20 kHz with
 * its first rising edge at 50 us, so chop edges fall at 50 us + n x 100 us.
@@ -9,16 +9,15 @@
 .include ../cir/altzin_clkgen.sp
 .include ../cir/altzin_ccia.sp
 .include ../cir/altzin_comp.sp
+.include clock.inc
 
 .subckt fixed_code_rig VDD INP INN VCALH VCALL OAP OAN OUTP OUTN Q1 params: code=64
 
 * LOGIC STAND-IN
-vclk clk_src 0 pulse(0 {vdd} 50u 5n 5n 24.995u 50u)
-rclk clk_src clk 1k
-cclk clk 0 100f
-vchop chop 0 pulse(0 {vdd} 50.01u 1n 1n 99.999u 200u)
-vtrk trk 0 pulse(0 {vdd} 100.01u 1n 1n 49.999u 100u)
-vrst rst 0 pwl(0 {vdd} 200.01u {vdd} 200.011u 0)
+xclock clk bench_clock params: delay=50u
+vchop chop 0 pulse(0 {vdd} 50.03u 1n 1n 99.999u 200u)
+vtrk trk 0 pulse(0 {vdd} 100.03u 1n 1n 49.999u 100u)
+vrst rst 0 pwl(0 {vdd} 200.03u {vdd} 200.031u 0)
 vd6 d6 0 {vdd*(floor(code/64)-2*floor(code/128))}
 vd5 d5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vd4 d4 0 {vdd*(floor(code/16)-2*floor(code/32))}

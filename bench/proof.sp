@@ -1,27 +1,32 @@
 altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 .include ../cir/altzin.sp
+.include clock.inc
 
 * TIMING
 * EN rises twice, once for each bridge offset. After each calibration the bridge
-* EMF steps through 0, +10 mV and -10 mV, 400 us each.
-.param ten1=40u tstep1=2.0m toff1=2.8m
-.param ten2=2.9m tstep2=4.85m tend=5.65m
+* EMF steps through 0, +10 mV and -10 mV, 300 us each. The steps fall 5 us after
+* a chop edge, so each level holds one whole chop period after its first phase.
+.param ten1=40u tstep1=1.8854m ten2=2.55m tstep2=4.3854m dwell=300u
+.param toff1={tstep1+2*dwell}
 .param voff1=40m voff2=-40m vstep=10m
 
-* The KLU solver: with the default sparse solver this transient stopped now and
-* then at a switching edge with a time step too small.
-.option klu
+* KLU. xtrtol keeps the truncation tolerance at its default of 7, where ngspice
+* would cut it to 1 because of the logic's XSPICE devices; that halves the run
+* time and moves no figure by more than its printed digits.
+.option klu xtrtol=7
 
 * SUPPLY AND PINS
-* EN and CLK come through 1 kohm onto 100 fF of pad and wire.
+* EN and CLK come through 1 kohm onto 100 fF of pad and wire. The EN edges are
+* written in 1 ns segments, for the reason given in scripts/bench_clock.py.
 vsupply vdd_src 0 pwl(0 0 10u {vdd})
 rsupply vdd_src vdd 1
-ven en_src 0 pwl(0 0 {ten1} 0 {ten1+5n} {vdd} {toff1} {vdd} {toff1+5n} 0 {ten2} 0 {ten2+5n} {vdd})
+ven en_src 0 pwl(0 0 {ten1} 0 {ten1+1n} {0.2*vdd} {ten1+2n} {0.4*vdd} {ten1+3n} {0.6*vdd}
++ {ten1+4n} {0.8*vdd} {ten1+5n} {vdd} {toff1} {vdd} {toff1+1n} {0.8*vdd} {toff1+2n} {0.6*vdd}
++ {toff1+3n} {0.4*vdd} {toff1+4n} {0.2*vdd} {toff1+5n} 0 {ten2} 0 {ten2+1n} {0.2*vdd}
++ {ten2+2n} {0.4*vdd} {ten2+3n} {0.6*vdd} {ten2+4n} {0.8*vdd} {ten2+5n} {vdd})
 ren en_src en 1k
 cen en 0 100f
-vclk clk_src 0 pulse(0 {vdd} 30.37u 20n 20n 24.98u 50u)
-rclk clk_src clk 1k
-cclk clk 0 100f
+xclock clk bench_clock params: delay=30.37u
 
 * DAC LEVELS
 vcalh vcalh_src 0 {vcalh}
@@ -40,13 +45,13 @@ rbotp bp 0 500k
 rtopn exc bn 500k
 rbotn bn 0 500k
 vemfp inp bp pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
-+ {tstep1+400u} {voff1/2+vstep/2} {tstep1+401u} {voff1/2-vstep/2}
++ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
 + {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
-+ {tstep2+400u} {voff2/2+vstep/2} {tstep2+401u} {voff2/2-vstep/2})
++ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
 vemfn bn inn pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
-+ {tstep1+400u} {voff1/2+vstep/2} {tstep1+401u} {voff1/2-vstep/2}
++ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
 + {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
-+ {tstep2+400u} {voff2/2+vstep/2} {tstep2+401u} {voff2/2-vstep/2})
++ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
 
 * DEVICE AND LOAD
 xdut vdd 0 en clk inp inn vcalh vcall outp outn done altzin
@@ -55,7 +60,7 @@ coutn outn 0 2p
 
 .control
 save v(outp) v(outn) v(done) v(en) v(clk) v(inp) v(bp) v(bn) v(inn) i(vsupply) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-tran 0.5u 5.65m
+tran 0.5u 4.99m
 
 * Averages come from running integrals taken on the simulator's own time
 * points, so the resampling below can't alias the edges.

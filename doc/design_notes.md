@@ -40,21 +40,32 @@ Each entry is a failure met while building the first transistor design, with its
   - Stack nodes in the comparator's latch and in the gates of the clock generator and DAC had only their junction charge; 1 fF wire loads were added.
   - The default sparse solver: with KLU the same failing edge passed, so the proof deck selects KLU (the noise bench can't use it).
   - At slow_cold the run still stopped at a CLK edge at 4.4 ms. CLK and EN had come through 1 kohm onto nothing but the gate loads; the benches now add 100 fF of pad and wire on each pin, and the proof runs through at all three corners (`signoff sim` of `proof` at each corner, schematic).
-  - Open: with mismatch at slow_cold, samples 1 to 4 of the proof still stop, at 3.28, 1.83, 0.96 and 0.23 ms, sample 5 at 4.61 ms and fast_hot sample 2 at 1.26 ms (the CI run of `signoff run`). The step falls to 6.25e-19 s and ngspice names no node. Each failure comes just after one of the logic's inputs changes: 10 ns after a falling CLK, about 90 ns after a rising CLK (the comparator's decision), or as the enable rises. The nominal runs at all three corners and typical samples 1 to 3 run through. We recorded these attempts, each on the failing samples cut short after their failing edge, then in whole runs:
-    1. A tighter truncation tolerance (trtol = 1): failed at the same edge.
-    2. The trapezoidal method: failed sooner in every sample and in the nominal slow_cold run.
-    3. reltol = 1e-3 for the proof alone: failed within the first 5 us.
-    4. A 30 to 70% band on the logic's input bridges: the four samples ran past their edges, but the nominal slow_cold run stopped at 0.93 ms and typical sample 3 at 1.06 ms.
-    5. Inputs delayed by 10 ns in place of 1 ns: the four samples ran past their edges, but the nominal fast_hot run stopped at 2.36 ms and typical sample 1 at 1.13 ms.
-    6. A logic answer delay of 50 ns in place of 20 ns: sample 2 stopped at 41 us, as the enable rose.
-  Each change moved the failures rather than removing them, so the bridges stay as they were, where every nominal run finishes. A run of the proof with +-38.2 mV bridges at typical, outside sign-off, also stopped, at 0.26 ms on a falling CLK edge. With the comparator's clock held low the same run passed that edge, so the comparator's clocked transitions are the next place to look; 1 fF of wire load on its five logic nodes (ck_bar, decided, finished, finished_n, evaluate) let this run pass the edge but moved the slow_cold sample 4 failure to another edge, at 0.26 ms. The gain and offset rows, which run five mismatch samples at each corner, stay on the pending list until the cause is found.
-  The logic's answer delay is 20 ns; with 1 ns it also warned of outputs scheduled in the past. CLK in the proof has 20 ns edges and starts off the 1 us grid.
+  - These changes moved the failures without removing them. The diagnosis and the fix are in the next section.
 - **Impedance bench stopped at typical.** The zin transient stopped with a time step too small at 0.9 ms, at a chop edge, with the 1 ohm source (trouble named at the input node), while slow_cold and fast_hot ran through. The zin deck now selects KLU, as the proof does, and runs at all three corners (`signoff sim` of `zin`, schematic: 763, 799 and 513 Mohm).
 - **Whole-circuit runs cut off by the run limit.** With eight simulations sharing the machine, a proof run takes about 30 minutes, and sign-off's default limit of 30 minutes a run stopped the nominal proofs of one CI try before they wrote their data. The proof and zin benches now allow 90 and 60 minutes.
 - **Behavioural source in a bench.** A B-source that multiplied OA by the chop polarity switched abruptly at every edge and made the zin transient fail; the product is now formed from the saved waveforms after the run.
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
 - **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
 - **Run time of the whole circuit.** The first DAC had 50 transistors a bit, 350 of the 570 in the proof, and the proof ran at about 6 minutes per simulated millisecond. The bit drivers were cut to 28 transistors; the low-side switch gate follows the high-side gate through one inverter.
+
+## Whole-circuit time-step failures
+
+The landed proof still stopped with "time step too small" in six of the fifteen mismatch samples, in the +-38.2 mV run at typical (255 us) and at the crossed corners ff 1.32 V -10 C (555 us), ff 1.08 V 70 C (1.855 ms) and ss 1.08 V 70 C (5.13 ms). We bisected it on scratch decks made from the sign-off run deck, which are not kept. They are listed here by what was swapped, and every stand-in was for diagnosis only.
+
+- **A quick case.** The ff 1.32 V -10 C proof stops within a minute of CPU, at 255 or 555 us. One failing run says little, because any change to the circuit or the options moves the step sequence and with it the failure. We therefore ran each variant with 6 to 12 perturbed clocks (edge times and the CLK phase shifted by a few ns), up to 870 us, and counted the runs that stopped. The unchanged circuit with the logic replaced by sources stopped in 7 of 12.
+- **The logic is not needed.** With the d_cosim logic and its bridges replaced by sources that play the same sequence, 7 of 12 runs still stopped. With the logic the same failures occur, so the cause is analog.
+- **The comparator is needed.** Without altzin_comp (CKC loaded by 10 fF) all 8 runs finished. With its inputs tied to one ideal level, it still stopped.
+- **Not the resistors, supply decoupling or solver.** Ideal resistors in place of every rppd (5 of 8 stopped), 21.6 pF of MIM across VDD (7 of 8), the default sparse solver (5 of 8, at exactly the same time points as with KLU), itl4 of 4 or 100, maxord 2, rshunt 1e14 and a 10 fF load on DEC all left the failures in place.
+- **The comparator's back end on the supply.** With the comparator's PMOS bulks on a separate ideal n-well supply, 6 of 6 finished. Bisecting over the devices left the DEC driver: with its bulk alone moved, 11 of 12 finished.
+- **What fails.** A copy of the kit's PSP103 Verilog-A, compiled with a check that prints any device whose current or charge is NaN or above 1 kA, named the culprit in every failing run. The first device to report is the comparator's DEC driver, with its drain at +1349 V and its gate (hold_b) at -117 V in one Newton iterate. Every failing step is the third or fourth after a CLK edge breakpoint (1.8, 3.5, then about 7 ns), or 70 to 110 ns after a rising edge, where the delayed clock resets the comparator. In such a step the whole chain switches at once: clock buffers, the comparator's clock, the StrongARM, its self-timed reset, the SR latch and DEC. Newton on that chain of gain stages, with no voltage limiting in the kit's compiled PSP, throws the latch nodes to hundreds of volts and then to NaN. ngspice's OSDI load evaluates its devices at the last iterate (CKTrhsOld), so every retry at a shorter step starts from the NaN and fails too, down to 6e-19 s. The unmodified Verilog-A compiled here fails in the same runs, so the kit's compiled model is not at fault.
+
+The fix keeps every step short while gates switch, without touching the circuit's waveforms:
+
+- The bench clock is a PWL whose 20 ns edges are cut into ten collinear segments, followed by flat points every 5 ns for 250 ns after a rising edge and every 4 ns for 60 ns after a falling edge (`scripts/bench_clock.py`, which writes `bench/clock.inc`). Each point is a breakpoint after which ngspice restarts with a short step. The waveform is the same trapezoid. EN's 5 ns edges are written in 1 ns segments for the same reason.
+- Attempts, each on the 12 perturbed stand-in runs unless stated: edges in 2 segments, 3 of 12 stopped (one at the EN edge); in 4 segments, 1 of 12; in 10 segments, none, but the whole proof then still stopped 110 ns after a rising edge at typical +-38.2 mV (5.38 ms) and at ss 1.08 V 70 C (3.78 ms). With the flat points after each edge added, all 12 stand-in runs and the whole proofs at those two cases and at ff 1.32 V -10 C finished.
+- The logic's XSPICE devices make ngspice cut the truncation tolerance to 1. The proof sets `xtrtol=7`, which restores the default.
+
+The circuit was not changed for this. The regenerative chain of the comparator is what the design needs; the fault is a step across it that the simulator can't recover from.
 
 ## Comparator timing
 
