@@ -11,9 +11,11 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof signoff clean
+.PHONY: build setup test proof signoff layout clean
 
 PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PATH   ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER         ?= typical
 JOBS           ?= $(shell nproc)
 
@@ -25,11 +27,18 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core; every run of signoff/altzin.toml simulates its extraction
+layout: $(BUILD)/altzin_core.gds
+
+$(BUILD)/altzin_core.gds: layout/altzin_core.py
+	mkdir -p $(BUILD)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/altzin_core.py $@
+
 # One bench at one corner, while designing
-proof: build
+proof: build layout
 	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
 
-signoff: build
+signoff: build layout
 	signoff run signoff/altzin.toml -j $(JOBS)
 
 # Run vlnggen in its own empty folder, because it refuses to run beside a

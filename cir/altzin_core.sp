@@ -14,10 +14,11 @@ xchnnp XN PH2 INP VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xchpnp XN PH2B INP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ as above
 
 * INPUT CAPACITORS
-* C_IN is 32 units of C_FB for the gain of 32. Bottom plate faces VG, so its
-* substrate capacitance costs noise and not input impedance.
-xcinp VGP XP cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
-xcinn VGN XN cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
+* C_IN is 32 units of C_FB for the gain of 32. The top plate comes first. The
+* bottom plate faces VG, so its substrate capacitance costs noise and not input
+* impedance.
+xcinp XP VGP cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
+xcinn XN VGN cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
 
 * FEEDBACK CAPACITORS
 xcfbp OAP VGP cap_cmim w=8.1u l=8.1u  $ one unit, 99.7 fF
@@ -34,13 +35,5 @@ xcpfln OAP XN cap_cmim w=8.15u l=8.15u  $ 100.9 fF
 * down to its thermal floor. Twelve 5 um fingers, interdigitated in the core.
 xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ interdigitated with xpinn
 xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ matched to xpinp
-
-* WIRE LOADS
-xwxp XP VSS cparasitic c=10f  $ chopper to C_IN and C_PFL
-xwxn XN VSS cparasitic c=10f
-xwvgp VGP VSS cparasitic c=15f  $ VG spans C_IN, C_FB, DAC and the pair
-xwvgn VGN VSS cparasitic c=15f
-xwoap OAP VSS cparasitic c=10f
-xwoan OAN VSS cparasitic c=10f
 
 .ends altzin_core
