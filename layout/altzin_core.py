@@ -17,19 +17,13 @@ C_IN_UNITS = 32
 # column -1 and 8. Each C_IN row belongs to one side. The pattern is mirrored about row 4
 # with the sides exchanged, so that P and N rows each have their centroid on row 4. Row 4
 # holds C_FB and C_PFL of both sides, placed point-symmetrically about the array centre.
+# Top plates (TopMetal1) carry X, or OA on C_FB and C_PFL; bottom plates (Metal5) carry VG,
+# or X on C_PFL. Dummies have both plates on VSS.
 PITCH_X = 10.6
 PITCH_Y = 12.6           # wide enough for a TopMetal1 shield between rows
 ROW_SIDES = "PNNP" + "S" + "NPPN"
 SPECIAL_ROW = ["dummy", "dummy", "pfl_p", "fb_n", "fb_p", "pfl_n", "dummy", "dummy"]
 COLUMNS = 8
-
-# top plate first, as in the netlist
-PLATES = {
-    "in_p": ("XP", "VGP"), "in_n": ("XN", "VGN"),
-    "fb_p": ("OAP", "VGP"), "fb_n": ("OAN", "VGN"),
-    "pfl_p": ("OAN", "XP"), "pfl_n": ("OAP", "XN"),
-    "dummy": ("VSS", "VSS"),
-}
 
 # GDS LAYERS
 LAYERS = {
@@ -122,7 +116,7 @@ class Canvas:
 
     def label(self, metal, text, x, y):
         layer = self.layout.layer(*PIN_LAYERS[metal])
-        self.cell.shapes(layer).insert(db.DText(text, self.x(x), y + self.dy))
+        self.cell.shapes(layer).insert(db.DText(text, snap(self.x(x)), snap(y + self.dy)))
 
 
 def metal_boxes(cell, layer):
@@ -277,8 +271,8 @@ def draw_side(canvas, side):
 
 # INPUT CHOPPER
 # One half a side, above the top corner of the ring next to its X trunk. Each half is
-# an NMOS and a PMOS of two fingers whose middle diffusion is X, so X has one shared
-# drain a device type.
+# an NMOS and a PMOS of two fingers whose middle diffusion is X, so that X has a single
+# shared diffusion in each device.
 
 CHOP_X = RING_LEFT + 0.2
 CHOP_Y = ARRAY_TOP + 2.0
@@ -358,12 +352,12 @@ PAIR_UNITS = "ABBAABBAABBA"
 PAIR_Y = ARRAY_BOTTOM - 3.0 - 7.9
 GATE_BUSES = {"A": 6.7, "B": 7.7}          # Metal2, above the pair's origin
 DRAIN_BUSES = {"A": -3.0, "B": -3.8}       # Metal3
-PAIR_NETS = {"A": ("VGP", "D1P"), "B": ("VGN", "D1N")}
+PAIR_NETS = {"A": "D1P", "B": "D1N"}      # drains; the gates reach VGP and VGN through the trunks
 
 
 def draw_pair(canvas):
     finger = PAIR_W / PAIR_FINGERS
-    assert len(PAIR_UNITS) * 2 == 2 * PAIR_FINGERS and PAIR_UNITS.count("A") * 2 == PAIR_FINGERS
+    assert len(PAIR_UNITS) == PAIR_FINGERS and PAIR_UNITS.count("A") * 2 == PAIR_FINGERS
     params = {"w": f"{finger * PAIR_FINGERS_DRAWN:g}u", "l": f"{PAIR_L}u", "ng": PAIR_FINGERS_DRAWN}
     probe = canvas.layout.create_cell("pmos", "SG13_dev", {key: str(value) for key, value in params.items()})
     width = max(box.right for box in metal_boxes(probe, "Activ"))
@@ -403,7 +397,7 @@ def draw_pair(canvas):
             local.vline("Metal1", x, -1.5, 0.0, 0.16)
 
     for side in "AB":
-        gate_net, drain_net = PAIR_NETS[side]
+        drain_net = PAIR_NETS[side]
         xs = [x for x, owner_side in zip(gates, owner) if owner_side == side]
         drains = [x for index, x in enumerate(strips) if index % 2 == 0 and 0 < index < len(strips) - 1
                   and owner[index] == side]
