@@ -11,7 +11,7 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof signoff layout clean
+.PHONY: build setup test proof signoff layout robust crossed clean
 
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -39,7 +39,24 @@ proof: build layout
 	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
 
 signoff: build layout
+	signoff run signoff/altzin_core.toml -j $(JOBS)
 	signoff run signoff/altzin.toml -j $(JOBS)
+
+# Crossed corners and the +-38.2 mV proof, outside CI. Each writes what signoff
+# printed into robust/, failures too, for committing.
+CROSSED        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+SHORT_BENCHES  := startup clkgen dac vgbias polarity loop noise vgdc zin
+
+robust: build layout
+	-signoff sim robust/crossed.toml proof --corner $(CROSSED) --samples 0 --out $(BUILD)/robust -j $(JOBS) > $(BUILD)/robust.txt 2>&1
+	-signoff sim signoff/altzin.toml proof --corner typical --samples 0 --at voff1=0.0382 --at voff2=-0.0382 --out $(BUILD)/robust-38mv -j 1 > $(BUILD)/robust-38mv.txt 2>&1
+	cp $(BUILD)/robust.txt robust/proof_crossed.txt
+	cp $(BUILD)/robust-38mv.txt robust/proof_38mv.txt
+
+crossed: build layout
+	-signoff sim robust/crossed.toml $(SHORT_BENCHES) --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed -j $(JOBS) > $(BUILD)/crossed.txt 2>&1
+	-signoff sim robust/crossed.toml comp --corner $(CROSSED) --samples 3 --out $(BUILD)/crossed-comp -j $(JOBS) > $(BUILD)/crossed-comp.txt 2>&1
+	cat $(BUILD)/crossed.txt $(BUILD)/crossed-comp.txt > robust/benches_crossed.txt
 
 # Run vlnggen in its own empty folder, because it refuses to run beside a
 # stray inputs.h. It names the library after the first .v argument, so the

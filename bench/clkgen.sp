@@ -25,7 +25,7 @@ vchop chop_d 0 pulse(0 {vdd} 100.003u 1n 1n 99.999u 200u)
 vtrk trk_d 0 pulse(0 {vdd} 150.003u 1n 1n 49.999u 100u)
 vrst rst_d 0 pwl(0 {vdd} 450.003u {vdd} 450.004u 0)
 
-xdut vdd 0 clk en rdy chop_d trk_d rst_d clko eno ph1 ph1b ph2 ph2b q1 q1b q2 q2b trk trkb ckc rst rstb park altzin_clkgen
+xdut vdd 0 clk en rdy vdd chop_d trk_d rst_d clko eno ph1 ph1b ph2 ph2b q1 q1b q2 q2b trk trkb ckc rst rstb park altzin_clkgen
 
 * LOADS
 * Input chopper: four transmission gates on each phase pair

@@ -1,9 +1,10 @@
 * Testbench rig: the CCIA with its bias, clock generator and comparator, clocked
 * by sources that stand in for the calibration logic with a fixed DAC code. They
-* switch 30 ns after each CLK edge starts, as the logic's bridges do, and play its
-* sequence: reset until the mid-phase edge at 200 us, then chopping with the
-* demodulator tracking in the second half of each phase. CLK runs at 20 kHz with
-* its first rising edge at 50 us, so chop edges fall at 50 us + n x 100 us.
+* switch 30 ns after each CLK edge starts, as the logic's bridges do, and play
+* its sequence outside the search: reset until the mid-phase edge at 200 us,
+* then chopping with the demodulator tracking in the second half of each phase
+* and the comparator held reset. CLK runs at 20 kHz with its first rising edge
+* at 50 us, so chop edges fall at 50 us + n x 100 us.
 
 .include ../cir/altzin_bias.sp
 .include ../cir/altzin_clkgen.sp
@@ -28,7 +29,7 @@ vd0 d0 0 {vdd*(code-2*floor(code/2))}
 
 * FRONT END
 xbias VDD 0 VDD ib_ota ib_cmfb vcm rdy altzin_bias
-xclkgen VDD 0 clk VDD rdy chop trk rst clko eno ph1 ph1b ph2 ph2b
+xclkgen VDD 0 clk VDD rdy 0 chop trk rst clko eno ph1 ph1b ph2 ph2b
 + Q1 q1b q2 q2b trkg trkgb ckc rstg rstgb park altzin_clkgen
 xccia VDD 0 INP INN VCALH VCALL ib_ota ib_cmfb vcm ph1 ph1b ph2 ph2b
 + Q1 q1b q2 q2b trkg trkgb rstg rstgb park d6 d5 d4 d3 d2 d1 d0 OAP OAN OUTP OUTN altzin_ccia

@@ -9,7 +9,7 @@ module logic_reset;
   logic       clk = 1'b0;
   logic       en;
   logic       dec;
-  logic       chop, trk, rst, done;
+  logic       chop, trk, rst, done, cmp;
   logic [6:0] dac;
   logic [6:0] target;
 
@@ -17,7 +17,7 @@ module logic_reset;
   int reset_errors    = 0;
   int code_errors     = 0;
 
-  altzin_cal dut (.clk, .en, .dec, .chop, .trk, .rst, .done, .dac);
+  altzin_cal dut (.clk, .en, .dec, .chop, .trk, .rst, .done, .cmp, .dac);
 
   always #(HALF_PERIOD) clk = !clk;
 
@@ -26,19 +26,19 @@ module logic_reset;
   assign dec = (dac <= target);
 
   // OUTPUT CHECKS
-  function automatic int unknown_bits(input logic [10:0] value);
+  function automatic int unknown_bits(input logic [11:0] value);
     int count = 0;
     foreach (value[bit_index]) if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1) count++;
     return count;
   endfunction
 
   task automatic sample;
-    unknown_outputs += unknown_bits({chop, trk, rst, done, dac});
+    unknown_outputs += unknown_bits({chop, trk, rst, done, cmp, dac});
   endtask
 
   task automatic check_reset;
     sample();
-    if (rst !== 1'b1 || done !== 1'b0 || dac !== 7'd64) reset_errors++;
+    if (rst !== 1'b1 || done !== 1'b0 || cmp !== 1'b0 || dac !== 7'd64) reset_errors++;
   endtask
 
   task automatic calibrate(input logic [6:0] code);

@@ -18,6 +18,17 @@ xpb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u p
 xwire m VSS cparasitic c=1f  $ wire at the stack node
 .ends altzin_clkgen_nand2
 
+.subckt altzin_clkgen_nand3 VDD VSS A B C Y
+xna Y A m1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, static enable path
+xnb m1 B m2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, static enable path
+xnc m2 C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, static enable path
+xpa Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
+xpb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
+xpc Y C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
+xwire1 m1 VSS cparasitic c=1f  $ wire at the stack nodes
+xwire2 m2 VSS cparasitic c=1f
+.ends altzin_clkgen_nand3
+
 .subckt altzin_clkgen_nor2 VDD VSS A B Y
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
 xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
@@ -36,7 +47,7 @@ xp Y n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=
 xc Y VSS cap_cmim w=5u l=5u                                                              $ 38 fF sets the delay with the NMOS
 .ends altzin_clkgen_delay
 
-.subckt altzin_clkgen VDD VSS CLK EN RDY CHOP_D TRK_D RST_D CLKO ENO PH1 PH1B PH2 PH2B Q1 Q1B Q2 Q2B TRK TRKB CKC RST RSTB PARK
+.subckt altzin_clkgen VDD VSS CLK EN RDY CMP_D CHOP_D TRK_D RST_D CLKO ENO PH1 PH1B PH2 PH2B Q1 Q1B Q2 Q2B TRK TRKB CKC RST RSTB PARK
 
 * CLOCK AND ENABLE
 xclk1 VDD VSS CLK clock_bar altzin_clkgen_inv
@@ -87,15 +98,19 @@ xresetp VDD VSS parkb resetp altzin_clkgen_inv
 * evaluated through the chop edge and the hold half. It resets only at the next
 * mid-phase edge, when the demodulator tracks again: a reset during hold changes
 * the charge on its 12 um2 input gates and moved the held OUT by 8.7%.
-* CKC = NAND(TRK, CLK with its rising edge held back about 70 ns), so that at a
-* chop edge TRK has fallen before the late CLK rises, and CKC can't glitch.
+* CKC = NAND(TRK, CLK with its rising edge held back about 70 ns, CMP), so that
+* at a chop edge TRK has fallen before the late CLK rises, and CKC can't glitch.
+* CMP from the logic is high only in the search phases; outside them the
+* comparator stays reset and leaves the held OUT alone.
 xtrk1 VDD VSS TRK_D track_bar altzin_clkgen_inv
 xtrk VDD VSS track_bar TRK altzin_clkgen_drv
 xtrkb VDD VSS TRK_D TRKB altzin_clkgen_drv
 xclkd1 VDD VSS clock_bar clock_bar_late1 altzin_clkgen_delay
 xclkd2 VDD VSS clock_bar_late1 clock_bar_late altzin_clkgen_delay
 xclkl VDD VSS clock_bar_late clock_late altzin_clkgen_inv
-xckc1 VDD VSS TRK clock_late compare altzin_clkgen_nand2
+xcmp1 VDD VSS CMP_D compare_enable_bar altzin_clkgen_inv
+xcmp2 VDD VSS compare_enable_bar compare_enable altzin_clkgen_inv
+xckc1 VDD VSS TRK clock_late compare_enable compare altzin_clkgen_nand3
 xckc2 VDD VSS compare compare_bar altzin_clkgen_inv
 xckc VDD VSS compare_bar CKC altzin_clkgen_drv
 

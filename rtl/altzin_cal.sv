@@ -7,6 +7,7 @@ module altzin_cal (
     output logic       trk,
     output logic       rst,
     output logic       done,
+    output logic       cmp,
     output logic [6:0] dac
 );
 
@@ -41,6 +42,7 @@ module altzin_cal (
       trk        <= 1'b0;
       reset_hold <= 1'b1;
       done       <= 1'b0;
+      cmp        <= 1'b0;
     end else if (chop_edge) begin
       chop <= !chop;
       trk  <= 1'b0;
@@ -58,6 +60,7 @@ module altzin_cal (
           if (count == 2'd1) begin
             step  <= SEARCH;
             count <= 2'd0;
+            cmp   <= 1'b1;
           end else count <= count + 2'd1;
 
         SEARCH: begin
@@ -66,6 +69,7 @@ module altzin_cal (
           if (trial[0]) begin
             step <= FINISHED;
             done <= 1'b1;
+            cmp  <= 1'b0;
           end
         end
 

@@ -1,7 +1,7 @@
 // Single-vector ports around altzin_cal for d_cosim.
 module altzin_cal_cosim (
     input  wire [2:0]  inputs,   // {dec, en, clk}
-    output wire [10:0] outputs   // {done, rst, trk, chop, dac[6:0]}
+    output wire [11:0] outputs   // {cmp, done, rst, trk, chop, dac[6:0]}
 );
 
   altzin_cal calibration (
@@ -12,6 +12,7 @@ module altzin_cal_cosim (
       .trk  (outputs[8]),
       .rst  (outputs[9]),
       .done (outputs[10]),
+      .cmp  (outputs[11]),
       .dac  (outputs[6:0])
   );
 

@@ -9,9 +9,9 @@ import sys
 PERIOD = 50e-6
 HIGH = 24.98e-6
 EDGE = 20e-9
-SEGMENTS = 10
-AFTER_RISE = (20e-9, 250e-9, 5e-9)      # first, last, spacing of the flat points
-AFTER_FALL = (4e-9, 60e-9, 4e-9)
+SEGMENTS = 5
+AFTER_RISE = (20e-9, 160e-9, 10e-9)      # first, last, spacing of the flat points
+AFTER_FALL = (5e-9, 45e-9, 8e-9)
 
 
 def flat(start, first, last, spacing, level):
