@@ -38,9 +38,12 @@ $(BUILD)/altzin_core.gds: layout/altzin_core.py
 proof: build layout
 	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
 
+# Both configurations run even when the first fails; the exit status is the worse.
 signoff: build layout
-	signoff run signoff/altzin_core.toml -j $(JOBS)
-	signoff run signoff/altzin.toml -j $(JOBS)
+	status=0; \
+	signoff run signoff/altzin_core.toml -j $(JOBS) || status=1; \
+	signoff run signoff/altzin.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 # Crossed corners and the +-38.2 mV proof, outside CI. Each writes what signoff
 # printed into robust/, failures too, for committing.

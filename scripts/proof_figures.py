@@ -18,6 +18,7 @@ DAC_STEP = 0.35785e-3
 CLK_PER_PHASE = 2
 SETTLE_PHASES = (8, 7)          # ends of the two settle phases, counted back from DONE
 HOLD_LEAD = 1e-6                # held value is read this long before a chop edge
+SETTLE_LEAD = 0.9               # phases from a level's start to the first chop edge of its window
 
 
 def chop_period(data):
@@ -41,8 +42,8 @@ def intervals(time, emf, start, stop):
 
 
 def window(edge, period, low, high):
-    """Whole chop periods on the chop-edge grid, from one phase after low to high."""
-    first = edge + np.ceil((low + period / 2 - edge) / (period / 2) - 1e-9) * period / 2
+    """Whole chop periods on the chop-edge grid, from the first edge 0.9 phase after low to high."""
+    first = edge + np.ceil((low + SETTLE_LEAD * period / 2 - edge) / (period / 2) - 1e-9) * period / 2
     count = int(np.floor((high - first) / period + 1e-9))
     if count < 1:
         raise BadWaveform(f"no whole chop period between {low * 1e6:.0f} and {high * 1e6:.0f} us")

@@ -9,7 +9,7 @@ PHASE = 100e-6
 VDD = 1.2
 
 
-def synthetic(runs, end=5.65e-3):
+def synthetic(runs, end=5.65e-3, dwell=400e-6):
     """A proof record with known answers. Each run: EN edges, the phase of DONE,
     the bridge offset, gain, residual input offset, final code and supply current."""
     time = np.arange(0, end, STEP)
@@ -22,8 +22,8 @@ def synthetic(runs, end=5.65e-3):
         done = run["done"]
         data["v(done)"][(time >= done) & on] = VDD
         emf = np.full_like(time, run["bridge"])
-        emf[(time >= run["step"]) & (time < run["step"] + 400e-6)] += 10e-3
-        emf[time >= run["step"] + 400e-6] -= 10e-3
+        emf[(time >= run["step"]) & (time < run["step"] + dwell)] += 10e-3
+        emf[time >= run["step"] + dwell] -= 10e-3
         inside = (time >= run["enable"]) & (time < run["disable"])
         data["emf"][inside] = emf[inside]
         residue = emf - run["bridge"] + run["offset"]
@@ -66,6 +66,22 @@ def test_known_answer():
     assert found["offset_before_pos_mv"] == pytest.approx(113 * 0.35785 + 0.4, abs=0.01)
     assert found["offset_before_neg_mv"] == pytest.approx(-115 * 0.35785 - 0.9, abs=0.01)
     assert found["limit_use"] == pytest.approx(0.9 / 1.5, rel=1e-3)
+
+
+def test_levels_of_one_period_after_a_chop_edge():
+    runs = two_runs()
+    runs[0].update(step=runs[0]["done"] + 305e-6, disable=runs[0]["done"] + 905e-6)
+    runs[1].update(step=runs[1]["done"] + 305e-6)
+    found = proof_figures.figures(synthetic(runs, dwell=300e-6))
+    assert found["gain_pos"] == pytest.approx(31.7, rel=1e-3)
+    assert found["offset_neg_uv"] == pytest.approx(-900, abs=5)
+
+
+def test_level_too_short_after_its_step_fails():
+    runs = two_runs()
+    runs[0].update(step=runs[0]["done"] + 305e-6, disable=runs[0]["done"] + 905e-6)
+    with pytest.raises(BadWaveform, match="no whole chop period"):
+        proof_figures.figures(synthetic(runs, dwell=280e-6))
 
 
 def test_gain_halved_is_seen():
