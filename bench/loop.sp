@@ -42,10 +42,15 @@ xcomp vdd 0 outp outn 0 dec altzin_comp
 coutp outp 0 2p
 coutn outn 0 2p
 
-* The virtual grounds keep the DC level that reset leaves them at (VG = OA);
-* 1 GH is a short for the operating point and open from 1 Hz up.
-lvgp vgp fp 1g
-lvgn vgn fn 1g
+* VIRTUAL-GROUND HOLDS
+* The pair's gate current sets VG, against picoampere paths that Newton's method
+* can't resolve, so a source through 1 GH holds each VG at OA plus a level. The
+* control section searches for the level at which the holds carry no current,
+* which is the circuit's own operating point; above 1 Hz the holds are open.
+lvgp vgp hp 1g
+vholdp hp fp dc 0
+lvgn vgn hn 1g
+vholdn hn fn dc 0
 
 * INJECTION
 vinjp dp fp dc 0 ac 0
@@ -54,11 +59,79 @@ iinjp 0 fp dc 0 ac 0
 iinjn 0 fn dc 0 ac 0
 
 .control
+* OPERATING POINT
+* Secant search on the summed hold current, kept inside a bracket. An operating
+* point that ngspice did not converge (a transient one, or not a number) breaks
+* the hold, so each point is accepted only with VG exactly at OA plus the level.
+set low = -0.25
+set high = 0.12
+set failed = 0
+alter vholdp dc = $low
+alter vholdn dc = $low
+op
+let hold = i(vholdp) + i(vholdn)
+let slip = abs(v(vgp) - v(fp) - ($low)) + abs(v(vgn) - v(fn) - ($low))
+if slip < 1e-9
+  set hold_low = "$&hold"
+else
+  set failed = 1
+end
+destroy all
+alter vholdp dc = $high
+alter vholdn dc = $high
+op
+let hold = i(vholdp) + i(vholdn)
+let slip = abs(v(vgp) - v(fp) - ($high)) + abs(v(vgn) - v(fn) - ($high))
+if slip < 1e-9
+  set hold_high = "$&hold"
+else
+  set failed = 1
+end
+destroy all
+let bracketed = ($hold_low)*($hold_high)
+if bracketed > 0
+  set failed = 1
+end
+set level = 0
+repeat 16
+  if $failed > 0
+    break
+  end
+  let next = $high - ($hold_high)*(($high) - ($low))/(($hold_high) - ($hold_low))
+  set level = "$&next"
+  alter vholdp dc = $level
+  alter vholdn dc = $level
+  op
+  let hold = i(vholdp) + i(vholdn)
+  let slip = abs(v(vgp) - v(fp) - ($level)) + abs(v(vgn) - v(fn) - ($level))
+  if slip < 1e-9
+    set hold_level = "$&hold"
+  else
+    set failed = 1
+  end
+  destroy all
+  let side = ($hold_level)*($hold_high)
+  if side < 0
+    set low = "$high"
+    set hold_low = "$hold_high"
+  else
+    let halved = ($hold_low)/2
+    set hold_low = "$&halved"
+  end
+  set high = "$level"
+  set hold_high = "$hold_level"
+  let left = abs($hold_level)
+  if left < 1e-13
+    break
+  end
+end
 let pm_track = 0
 let pm_hold = 0
 let cm_track = 0
 let cm_hold = 0
 let pm_10meg = 360
+let level_mv = 1000*$level
+let hold_pa = 1e12*$hold_high
 
 foreach rarm 500e3 10e6
   alter rtopp = $rarm
@@ -76,11 +149,22 @@ foreach rarm 500e3 10e6
         set loopname = common
       end
 
+      * the operating point that each ac run starts from
+      alter vinjp acmag = 0
+      alter vinjn acmag = 0
+      alter iinjp acmag = 0
+      alter iinjn acmag = 0
+      op
+      let slip = abs(v(vgp) - v(fp) - ($level)) + abs(v(vgn) - v(fn) - ($level))
+      if slip < 1e-9
+        set converged = 1
+      else
+        set failed = 1
+      end
+
       * voltage injection
       alter vinjp acmag = 0.5
       alter vinjn acmag = $nhalf
-      alter iinjp acmag = 0
-      alter iinjn acmag = 0
       ac dec 20 10 100meg
       set vplot = $curplot
 
@@ -127,16 +211,23 @@ foreach rarm 500e3 10e6
   end
 end
 
-let pm_deg = pm_track
-if pm_hold < pm_deg
-  let pm_deg = pm_hold
+* FIGURES
+* printed only when every operating point held its level
+if $failed > 0
+  echo "loop: no operating point with VG at OA plus the searched level; figures withheld"
+else
+  let pm_deg = pm_track
+  if pm_hold < pm_deg
+    let pm_deg = pm_hold
+  end
+  let cmfb_pm_deg = cm_track
+  if cm_hold < cmfb_pm_deg
+    let cmfb_pm_deg = cm_hold
+  end
+  let pm_10meg_deg = pm_10meg
+  let vg_level_mv = level_mv
+  print pm_track pm_hold cm_track cm_hold hold_pa
+  print pm_deg cmfb_pm_deg pm_10meg_deg vg_level_mv
 end
-let cmfb_pm_deg = cm_track
-if cm_hold < cmfb_pm_deg
-  let cmfb_pm_deg = cm_hold
-end
-let pm_10meg_deg = pm_10meg
-print pm_track pm_hold cm_track cm_hold
-print pm_deg cmfb_pm_deg pm_10meg_deg
 .endc
 .end
