@@ -52,6 +52,13 @@ vholdp hp fp dc 0
 lvgn vgn hn 1g
 vholdn hn fn dc 0
 
+* HELD NODES
+* While the demodulator holds, OUT has no DC path, and the operating point fails
+* (gmin and source stepping, then a transient fallback). A 1 GH inductor to the
+* same-side output gives OUT the level that tracking leaves; above 1 Hz it is open.
+lheldp outp fp 1g
+lheldn outn fn 1g
+
 * INJECTION
 vinjp dp fp dc 0 ac 0
 vinjn dn fn dc 0 ac 0

@@ -11,11 +11,11 @@ altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 .param toff1={tstep1+2*dwell}
 .param voff1=40m voff2=-40m vstep=10m
 
-* KLU. xtrtol keeps the truncation tolerance at its default of 7, where ngspice
-* would cut it to 1 because of the logic's XSPICE devices. That saves about a
-* quarter of the run time; at typical the gain moved by 0.02% and the offset by
-* 1 uV against a run with the tolerance at 1.
-.option klu xtrtol=7
+* KLU. The truncation tolerance stays at 1, where ngspice puts it because of the
+* logic's XSPICE devices. At 7 the first step into a quiet clock edge after a long
+* step grew to 0.76 ns, and Newton's method moved the comparator's finished latch
+* into its other state with no input change (see the design notes).
+.option klu
 
 * SUPPLY AND PINS
 * EN and CLK come through 1 kohm onto 100 fF of pad and wire. The EN edges are

@@ -41,15 +41,31 @@ coutn outn 0 2p
 * VIRTUAL-GROUND PROBES
 * VG is set by picoampere gate currents against teraohm paths, where Newton's method
 * finds no operating point. Each VG is therefore held by a source, and the control
-* section searches for the levels at which the sources carry no current. There the
-* sources change nothing, so this is the circuit's own operating point. The common
-* level is the mean VG. The differential level is VGP - VGN less OAP - OAN, so the
-* OTA closes its loop through the probes while OA is free, and the two sides part
-* once OA rails, as the unequal gate currents of a mismatched pair call for.
+* section searches for the common level at which the two sources together carry no
+* current. There the sources change nothing common, so this is the circuit's own
+* common-mode operating point. Each VG sits at the level plus half its side's output
+* swing, so VGP - VGN follows OAP - OAN and the OTA's differential loop stays closed
+* through the probes with OA free. The differential current left in the probes is the
+* mismatch of the gate currents, a fraction of a picoampere; it lies at the solver's
+* current floor (abstol, 1 pA), so the differential split of VG over seconds is not
+* resolved here and is printed only as that current.
 ehalfp halfp 0 oap oan 0.5
 ehalfn halfn 0 oan oap 0.5
 vprobep vgp halfp dc 0.45
 vproben vgn halfn dc 0.45
+
+* PAIR REPLICAS
+* The drawn core comes in as an extracted netlist of twelve fingers a side, whose
+* device names follow the extraction. Each side's saturation voltage is read from
+* a replica of one finger, held at that side's bias by sources, so it draws
+* nothing from the circuit.
+ereps rep_s 0 tail 0 1
+erepgp rep_gp 0 vgp 0 1
+erepdp rep_dp 0 d1p 0 1
+erepgn rep_gn 0 vgn 0 1
+erepdn rep_dn 0 d1n 0 1
+xrepp rep_dp rep_gp rep_s rep_s sg13_lv_pmos w=5u l=3u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xrepn rep_dn rep_gn rep_s rep_s sg13_lv_pmos w=5u l=3u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
 
 * CONVERGENCE CANARY
 * A failed operating point silently becomes a transient one. This node reaches
@@ -60,110 +76,78 @@ ccanary canary 0 1
 
 .control
 * SEARCH
-* One level at a time, the common level on the summed probe current and then the
-* differential level on the difference of the probe currents, twice over. The common
-* level takes secant steps kept inside its bracket (Illinois). The difference is flat
-* while OA is free and steep once it rails, where secant steps stall, so the
-* differential level is bisected.
-set levelc = 0.45
-set leveld = 0
+* Secant steps on the summed probe current, kept inside the bracket (Illinois). The
+* search stops once the current is within the solver's floor or the bracket is
+* narrower than 0.1 mV.
+set low = 0.3
+set high = 0.65
 set failed = 0
-foreach axis 1 2 1 2
-  if $axis < 1.5
-    set low = 0.3
-    set high = 0.65
+set level = 0.45
+set step = 0
+repeat 24
+  if $failed > 0
+    break
+  end
+  if $step < 0.5
+    set value = "$low"
   else
-    set low = -1.4
-    set high = 1.4
+    if $step < 1.5
+      set value = "$high"
+    else
+      let next = $high - ($f_high)*(($high) - ($low))/(($f_high) - ($f_low))
+      set value = "$&next"
+    end
   end
-  set step = 0
-  repeat 20
-    if $failed > 0
-      break
-    end
-    if $step < 0.5
-      set value = "$low"
-    else
-      if $step < 1.5
-        set value = "$high"
-      else
-        if $axis < 1.5
-          let next = $high - ($f_high)*(($high) - ($low))/(($f_high) - ($f_low))
-        else
-          let next = (($low) + ($high))/2
-        end
-        set value = "$&next"
-      end
-    end
-    if $axis < 1.5
-      set levelc = "$value"
-    else
-      set leveld = "$value"
-    end
-    let levelp = $levelc + ($leveld)/2
-    let leveln = $levelc - ($leveld)/2
-    alter vprobep dc = $&levelp
-    alter vproben dc = $&leveln
-    op
-    if v(canary) < 0.999
-      set failed = 1
-    end
-    if $axis < 1.5
-      let probe = i(vprobep) + i(vproben)
-    else
-      let probe = i(vprobep) - i(vproben)
-    end
-    set f_value = "$&probe"
-    destroy all
+  alter vprobep dc = $value
+  alter vproben dc = $value
+  op
+  if v(canary) < 0.999
+    set failed = 1
+  end
+  let probe = i(vprobep) + i(vproben)
+  set f_value = "$&probe"
+  destroy all
+  echo vgdc: level $value V, summed probe current $f_value A
 
-    if $step < 0.5
-      set f_low = "$f_value"
+  if $step < 0.5
+    set f_low = "$f_value"
+  else
+    if $step < 1.5
+      set f_high = "$f_value"
+      let bracketed = ($f_low)*($f_high)
+      if bracketed > 0
+        echo "vgdc: the probe current keeps its sign across the bracket"
+        set failed = 1
+      end
     else
-      if $step < 1.5
-        set f_high = "$f_value"
-        let bracketed = ($f_low)*($f_high)
-        if bracketed > 0
-          echo "vgdc: the probe current keeps its sign across the bracket of axis $axis"
-          set failed = 1
-        end
+      let side = ($f_value)*($f_high)
+      if side < 0
+        set low = "$high"
+        set f_low = "$f_high"
       else
-        if $axis < 1.5
-          let side = ($f_value)*($f_high)
-          if side < 0
-            set low = "$high"
-            set f_low = "$f_high"
-          else
-            let halved = ($f_low)/2
-            set f_low = "$&halved"
-          end
-          set high = "$value"
-          set f_high = "$f_value"
-        else
-          let side = ($f_value)*($f_low)
-          if side < 0
-            set high = "$value"
-            set f_high = "$f_value"
-          else
-            set low = "$value"
-            set f_low = "$f_value"
-          end
-        end
-        let small = abs($f_value)
-        if small < 5e-14
-          break
-        end
+        let halved = ($f_low)/2
+        set f_low = "$&halved"
+      end
+      set high = "$value"
+      set f_high = "$f_value"
+      set level = "$value"
+      let small = abs($f_value)
+      let narrow = abs(($high) - ($low))
+      if small < 2e-13
+        break
+      end
+      if narrow < 1e-4
+        break
       end
     end
-    let step = $step + 1
-    set step = "$&step"
   end
+  let step = $step + 1
+  set step = "$&step"
 end
 
 * OPERATING POINT
-let levelp = $levelc + ($leveld)/2
-let leveln = $levelc - ($leveld)/2
-alter vprobep dc = $&levelp
-alter vproben dc = $&leveln
+alter vprobep dc = $level
+alter vproben dc = $level
 op
 if v(canary) < 0.999
   set failed = 1
@@ -179,14 +163,14 @@ else
   let vdd_v = v(vdd)
   let d1p_v = v(d1p)
   let d1n_v = v(d1n)
-  let probep_pa = 1e12*i(vprobep)
-  let proben_pa = 1e12*i(vproben)
+  let probe_sum_pa = 1e12*(i(vprobep) + i(vproben))
+  let probe_diff_pa = 1e12*(i(vprobep) - i(vproben))
   let tail_vdsat_v = @n.xota.xptail.nsg13_lv_pmos[vdss]
-  let pairp_vdsat_v = @n.xcore.xpinp.nsg13_lv_pmos[vdss]
-  let pairn_vdsat_v = @n.xcore.xpinn.nsg13_lv_pmos[vdss]
+  let pairp_vdsat_v = @n.xrepp.nsg13_lv_pmos[vdss]
+  let pairn_vdsat_v = @n.xrepn.nsg13_lv_pmos[vdss]
   let idd_ua = 1e6*(i(vddbias) + i(vddota))
   print vgp_v vgn_v oap_v oan_v tail_v vdd_v d1p_v d1n_v tail_vdsat_v pairp_vdsat_v pairn_vdsat_v > vgdc_op.txt
-  print probep_pa proben_pa idd_ua
+  print probe_sum_pa probe_diff_pa idd_ua
 end
 .endc
 .end

@@ -89,9 +89,7 @@ xwire_decided_x decided_x VSS cparasitic c=1f
 xwire_finished_n_x finished_n_x VSS cparasitic c=1f
 xwire_finished_x finished_x VSS cparasitic c=1f
 xwire_evaluate_x evaluate_x VSS cparasitic c=1f
-* The self-timed latch nodes carry their wiring too. With gate charge alone the
-* finished latch was seen to flip in one simulated step at a CLK edge, long
-* after it had set, and to let the StrongARM decide a second time.
+* The self-timed latch nodes carry their wiring too.
 xwire_ck_bar ck_bar VSS cparasitic c=1f
 xwire_decided decided VSS cparasitic c=1f
 xwire_finished finished VSS cparasitic c=1f

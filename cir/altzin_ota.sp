@@ -33,8 +33,9 @@ xp2p OAP IB_OTA VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u 
 xp2n OAN IB_OTA VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 4 units, 1 uA output current source
 
 * MILLER COMPENSATION
-* 1.4 pF puts the loop crossover near 30 kHz with the feedback factor of 0.022,
-* so OA settles to 0.01% well within the 50 us before the demodulator tracks.
+* 2.7 pF keeps the loop crossover near 30 kHz with the pair's 1 uA a side and the
+* feedback factor of 0.022, so OA settles to 0.01% well within the 50 us before
+* the demodulator tracks.
 * The series resistor moves the right-half-plane zero of gm2/Cc into the left half.
 xccp D1N ZP cap_cmim w=42u l=42u  $ 2.7 pF
 xccn D1P ZN cap_cmim w=42u l=42u  $ 2.7 pF
@@ -45,12 +46,12 @@ xrzn ZN OAN VSS rppd w=0.5u l=100u b=3  $ matched to xrzp
 * Two pairs compare each output with VCM. The output-side drains feed the diode
 * that sets CMX, so a rising output common mode lowers the load gates.
 xpcbias IB_CMFB IB_CMFB VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ unit mirror at 250 nA
-xpctaila CTA IB_CMFB VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=0.76p ad=0.68p ps=6.76u pd=4.76u  $ 0.15 uA a pair keeps the loop slower than the output pole
+xpctaila CTA IB_CMFB VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=0.76p ad=0.68p ps=6.76u pd=4.76u  $ 2 units, 0.5 uA a pair; the long pairs keep the loop slower than the output pole
 xpctailb CTB IB_CMFB VDD VDD sg13_lv_pmos w=4u l=4u ng=2 as=0.76p ad=0.68p ps=6.76u pd=4.76u  $ as xpctaila
 xpcap CMX SNP CTA VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ long and narrow, gm/I_D near 10 slows the common-mode loop
 xpcar VSS VCM CTA VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reference side
 xpcbn CMX SNN CTB VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ sense of OAN
 xpcbr VSS VCM CTB VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reference side
-xncdiode CMX CMX VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xncdiode CMX CMX VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.5 uA against 1.1 uA in each load, half the load's W/L
 
 .ends altzin_ota

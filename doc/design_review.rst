@@ -5,8 +5,11 @@ The plan was reviewed before design work, and the findings below were designed
 in from the start. Rows R1 to R10 come from that review. Rows S1 to S3 come from
 a second reading of the plan, and rows D1 to D4 are faults that simulation of the
 first transistor design turned up; they changed the plan and are reviewed in the
-same way. Severity is blocking (the chip fails its function), serious (a limit
-fails) or minor.
+same way. Rows B1 to B6 come from the review of the first transistor design.
+Severity is blocking (the chip fails its function), serious (a limit fails) or
+minor. Figures name the run that made them; "schematic" means every cell from
+its SPICE netlist, "extracted" means the core from its drawn layout and the
+other cells from their netlists.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +63,10 @@ fails) or minor.
        C_res.
      - serious
      - Layout rule for the drawn core (no same-side X-OA adjacency, mirrored
-       couplings).
-     - Not built yet: the core layout is pending
+       couplings), drawn in ``layout/altzin_core.py``.
+     - ``caps`` on the extracted core (``signoff run signoff/altzin_core.toml``):
+       C_X 93.7 / 92.1 fF and the excess C_res 49.8 fF (project row
+       ``cres_excess``); ``zin`` on the extracted core
    * - R7
      - The truncating search leaves up to 1 LSB, and a small StrongARM adds
        2.6 mV.
@@ -137,12 +142,72 @@ fails) or minor.
        Miller capacitor: 62 to 79 degrees.
      - ``loop``: ``cmfb_pm_deg``
    * - D4
-     - The thin-oxide input pair leaks 1 to 5 pA from each gate, more than the
-       pseudo-resistors carry with a small voltage across, so VG has no
-       well-defined DC level over seconds.
+     - The thin-oxide input pair leaks from each gate, more than the
+       pseudo-resistors carry with a small voltage across, so VG rises until
+       the leakage finds a way out, far enough to take the tail out of
+       saturation at ss 1.08 V.
      - serious
-     - Open. Within a calibration and the following milliseconds VG drifts by
-       less than 1 mV per millisecond; a DC servo or a periodic re-centring reset
-       is needed for continuous operation. The AC benches set VG = OA, the state
-       that reset leaves.
-     - Listed on the pending list as ``vg_hold``
+     - Two NMOS gate-tunnelling sinks from VG to VSS take the current and hold
+       VG near OA (design review B4 below).
+     - ``vgdc``: ``sat_margin_mv`` (project row ``vgdc_saturation``)
+   * - B1
+     - The whole-circuit transient stopped with a time step too small at
+       random edges, so the mismatch rows could not be judged.
+     - blocking
+     - Bisection with stand-ins (design notes) found Newton's method failing
+       across the comparator's regenerative chain in a step that spans it. The
+       circuit changes at the comparator: it is clocked only while the search
+       runs. The bench clock carries breakpoints through each switching window,
+       and the truncation tolerance stays at 1, which also stopped a latch from
+       changing state in one step.
+     - ``proof`` at the three corners (``signoff sim``, extracted: codes
+       119/7, 120/6, 120/7; gain 31.863, 31.889, 31.565); the five samples a
+       corner in sign-off; ``make robust`` for the crossed corners and the
+       +-38.2 mV case (results in robust/)
+   * - B2
+     - The noise row printed a white floor fitted under a flicker slope, while
+       the density at 5 kHz, where chopping returns it, was 167 to 186
+       nV/rtHz.
+     - serious
+     - vn_nv is the .noise density at 5 kHz, flicker included, and the fitted
+       floor is printed apart. Pair at 180 um2 a side, 2 uA tail, larger
+       loads. Met at typical and slow_cold; at fast_hot the gate current's shot
+       noise, and its return path, hold it at 134.9 (design notes), so the row
+       stays on the pending list.
+     - ``noise`` (``signoff sim``, extracted): 107.1 / 95.7 / 134.9 nV/rtHz
+   * - B3
+     - The track-and-hold folds OA's wideband noise into the band, which no
+       transient bench can see.
+     - serious
+     - ``vn_sampled_nv`` estimates it from OA's .noise spectrum and the track
+       path (``scripts/sampled_noise.py``, with known-answer tests). It is
+       printed, not gated. It misses 120 nV/rtHz: OUT must settle to 0.01% in
+       the 50 us track window, which keeps the track path near 30 kHz. The
+       integrate-and-hold that would cut it is not built; listed on the pending
+       list as ``sampled_noise``.
+     - ``noise`` (``signoff sim``, extracted): 279.8 / 248.2 / 328.4 nV/rtHz
+   * - B4
+     - The noise and loop benches held VG at OA, which is not the operating
+       point that the circuit keeps.
+     - serious
+     - The ``vgdc`` bench searches the operating point with reset released and
+       checks that it converged; a project row holds the pair and tail in
+       saturation there, at every corner with five samples. The noise and loop
+       benches search the same level and print it.
+     - ``vgdc`` (``signoff sim``, extracted): VG - OA of -72 / +67 / -132 mV,
+       saturation margin 320 / 105 / 198 mV
+   * - B5
+     - With no capacitance at the bridge outputs, the proof's gain shows almost
+       none of the loading that Z_in predicts.
+     - serious
+     - Not built: the model's sweep at two sensor capacitances comes with the
+       real-number model.
+     - Listed on the pending list as ``model_zin`` and ``loading_sweep``
+   * - B6
+     - The proof ran about 20 minutes a run, and the locked rows run it 18
+       times.
+     - serious
+     - The comparator stands still outside the search, and the bench clock's
+       breakpoints were thinned to the sparsest grid that passed the stand-in
+       runs. Each bench's CPU time is in the design notes.
+     - CI time in the closing record; CPU table in the design notes

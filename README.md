@@ -1,6 +1,6 @@
 # altzin
 
-altzin is a microwatt front end for resistive bridge sensors on IHP SG13G2. A capacitively-coupled chopper instrumentation amplifier (CCIA) with a gain of 32 reads the bridge, and a positive-feedback loop (PFL) returns the charge that its input capacitors draw at every chop edge, so the bridge sees several hundred megohms. At enable a successive-approximation search in SystemVerilog sets a chopped 7-bit capacitor DAC that nulls up to 45 mV of bridge offset, then the amplifier passes the signal on. Every analog block is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd; the logic runs inside ngspice through d_cosim and Verilator.
+altzin is a microwatt front end for resistive bridge sensors on IHP SG13G2. A capacitively-coupled chopper instrumentation amplifier (CCIA) with a gain of 32 reads the bridge, and a positive-feedback loop (PFL) returns the charge that its input capacitors draw at every chop edge, so the bridge sees several hundred megohms. At enable a successive-approximation search in SystemVerilog sets a chopped 7-bit capacitor DAC that nulls up to 45 mV of bridge offset, then the amplifier passes the signal on. Every analog block is hand-written SPICE on the kit's sg13_lv MOS, cap_cmim and rppd; the logic runs inside ngspice through d_cosim and Verilator. The CCIA's input network (chopper, C_IN, C_FB, C_PFL and the input pair) is drawn with klayout.db, and every bench simulates its extracted netlist.
 
 ```
  bridge ─► chopper ─► X ─┬─ C_IN ─► VG ─┬─► OTA ─► OA ─► track/hold demod ─► OUT (2 pF) ─► StrongARM ─► DEC
@@ -47,12 +47,14 @@ The gain and offset rows also run five mismatch samples at each corner. In the C
 
 ## Running it
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (`signoff help`). Set up, then run the tests and the whole sign-off:
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout with its Python module, Magic and Netgen, Python 3 with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (`signoff help`). Set up, then run the tests and the whole sign-off:
 
     make setup build
     make test signoff
 
-`make test` runs the measurement scripts' tests. `make signoff` runs `signoff run signoff/altzin.toml`, which runs every bench at every corner and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. While designing, `make proof CORNER=slow_cold` runs the whole-circuit proof at one corner.
+`make test` runs the measurement scripts' tests. `make signoff` draws the core (`make layout`), then runs `signoff run signoff/altzin_core.toml` (DRC, LVS, extraction and the core's capacitance row) and `signoff run signoff/altzin.toml`, which runs every bench at every corner on the extracted core and judges each figure against the locked limits. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. While designing, `make proof CORNER=slow_cold` runs the whole-circuit proof at one corner.
+
+Two longer sweeps run outside CI and write their output, failures too, into robust/: `make robust` runs the proof at the crossed corners of robust/crossed.toml and the +-38.2 mV bridge case at typical; `make crossed` runs each block's short bench at the crossed corners.
 
 ## Layout of the repository
 
@@ -62,6 +64,8 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 w
 | rtl/ | altzin_cal.sv and its d_cosim wrapper |
 | bench/ | ngspice testbenches, one a figure group |
 | scripts/ | measurement post-processing (numpy, scipy) |
-| tests/ | pytest tests of the scripts |
+| tests/ | pytest tests of the scripts; tests/faults/ holds the planted faults that sign-off applies to a copy |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the core's layout script (klayout.db) and its plot |
+| robust/ | crossed corners and their committed results |
+| doc/ | design review table, design notes, layout plot |

@@ -26,11 +26,18 @@ Each entry is a failure met while building the first transistor design, with its
 
 - **Reset switch leaking with a clipped output.** A single NMOS across C_FB moved 3.9 fC in 300 us at fast_hot once OA sat near 0.1 V, because its gate-source voltage is then only -0.1 V. Two NMOS in series still moved 1.2 fC. A T-switch, whose middle node a weak PMOS pulls to VDD when off, brought the charge to 0.04 fC.
 - **Operating point stalled by the pseudo-resistors.** Four off PMOS in series leave two internal nodes tied only to drains of off devices, and ngspice failed to find an operating point (gmin and source stepping, then transient stepping) in the loop bench. Two devices back to back with 80 um channels leak as little (0.14 fC in the R10 run at fast_hot) and converge.
-- **Gate leakage of the input pair.** The thin-oxide pair leaks 1 to 2.5 pA from each gate at typical and up to 5 pA at fast_hot (operating-point runs of one pair device). A pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so VG has no well-defined DC level over seconds. Within a calibration VG moves by less than 1 mV a millisecond. The fix (a DC servo, or a re-centring reset) is not built; the row `vg_hold` stays on the pending list, and the AC benches hold VG at OA, the state that reset leaves, with a 1 GH inductor.
+- **Gate leakage of the input pair.** The thin-oxide pair leaks from each gate, and a pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so the first note here said that VG had no DC level over seconds. The circuit's own operating point says otherwise: VG rises until the leakage finds a way out: 6 to 205 mV above OA in the first design, and 0.15 to 0.3 V in sizing runs of the present OTA without sinks, where the tail leaves saturation at ss 1.08 V. Two NMOS gate-tunnelling sinks (3/3 um, VG to VSS) now take the current and hold VG near OA. The `vgdc` bench searches for the operating point with reset released (`signoff sim signoff/altzin.toml vgdc`, extracted core): VG - OA of -72 / +67 / -132 mV, pair V_SG 322 / 388 / 246 mV, tail V_DS 491 / 228 / 754 mV, and a smallest saturation margin of 320 / 105 / 198 mV (typical / slow_cold / fast_hot). The loop and noise benches run at the same searched level.
+- **vgdc bench resolving sub-picoampere currents.** The first vgdc deck searched a common and a differential VG level on the probe currents. The differential current is the mismatch of the gate currents, a fraction of a picoampere, below the solver's 1 pA current tolerance, so the differential search wandered and left OA split by up to 0.74 V. A tighter abstol (1e-14 or 1e-16) made the operating point fail. The deck now searches the common level only, keeps VGP - VGN following OAP - OAN, and prints the differential probe current.
+- **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
 
 ## Noise
 
-- **Flicker of the first-stage loads.** With 5 um2 NMOS loads the unchopped noise at 5 kHz was 196 nV/rtHz. Loads of 19 um2 brought it to 174 nV/rtHz. The pair's own flicker still puts the corner near 12 kHz, above the chop frequency, so the thermal floor that the noise row asks for (92 nV/rtHz, fitted under the flicker slope) is well below the total at 5 kHz. A larger pair costs gate leakage and noise gain; it is left for the next pass.
+- **Flicker of the first-stage loads.** With 5 um2 NMOS loads the unchopped noise at 5 kHz was 196 nV/rtHz. Loads of 19 um2 brought it to 174 nV/rtHz.
+- **Flicker counted out of the noise row.** The row first printed a white floor fitted under the flicker slope, 92 to 106 nV/rtHz, while the .noise density at 5 kHz read 167 to 186. Chopping at 5 kHz returns the density at 5 kHz to the band, so the row now reads the density at 5 kHz, flicker included, and prints the fitted floor apart.
+- **Cutting the flicker.** The input pair went to 60/3 um a side in twelve fingers (180 um2), its tail to 2 uA, the first-stage loads to 8/16 um with 8/2 um cascodes, and the Miller capacitors to 2.7 pF to keep the crossover near 30 kHz with the doubled pair current. `signoff sim signoff/altzin.toml noise` at the three corners, with the extracted core: 107.1 / 95.7 / 134.9 nV/rtHz (typical / slow_cold / fast_hot). fast_hot misses the row.
+- **What is left at fast_hot.** A .noise run at 5 kHz with each device's contribution (fast_hot, extracted core, at the searched operating point) splits the 134.9 nV/rtHz, input-referred, into: the shot noise of the pair's gate current, 72; the same current leaving VG through the leakage sinks, 56; the pair's flicker, 60; the pair's thermal noise, 58; the first-stage loads, 47. An operating point of one pair finger at fast_hot has 3.9 pA of gate current, mostly gate-to-source overlap tunnelling at a V_SG of only 0.25 V, so about 47 pA a side, and the sinks return 41 pA a side. The gate current is shot noise of 2qI, which the input capacitors integrate, so it reads i_n/(2 pi f C_IN) at the input. Any path that takes the current off VG adds at least as much again, so a quieter sink or the pseudo-resistors alone can't help. Trading area for leakage moves the total little (the gate share grows with the area, the flicker share falls with it), and more tail current helps only the 58 and part of the 47.
+- **Attempts at fast_hot** (`signoff sim ... noise --corner fast_hot --schematic`, where the unchanged design reads 140.5): tail at 3 uA, 142.3 (the white floor fell from 84.6 to 73.5, but VG settled 103 mV above OA instead of 120 mV below, and the gate current rose with it); pair at 40/4.5 um (same area, a third less overlap), 158.7 (the white floor rose to 96.4 as the pair left weak inversion); with the sinks left out the noise bench found no operating point in its bracket. Meeting the row at fast_hot needs a larger C_IN (the gate share falls as 1/C_IN, but C_IN is the drawn array) or an input device with a thicker oxide, which has no headroom at 1.08 V. The row stays on the pending list with its best figure, 134.9.
+- **Sampled noise.** The track-and-hold samples OA twice a chop period, and OA's noise is flat up to the loop's 30 kHz crossover, so the held output folds the odd multiples of 5 kHz into the band. `scripts/sampled_noise.py` estimates it from OA's .noise spectrum and the track path's gain: 279.8 / 248.2 / 328.4 nV/rtHz. Cutting it needs a track bandwidth near the chop rate, but OUT must settle to 0.01% in the 50 us track window, which needs about 29 kHz. The figure is printed, not gated, and the integrate-and-hold that would cut it is not built.
 
 ## Benches and simulation
 
@@ -61,11 +68,17 @@ The landed proof still stopped with "time step too small" in six of the fifteen 
 
 The fix keeps every step short while gates switch, without touching the circuit's waveforms:
 
-- The bench clock is a PWL whose 20 ns edges are cut into ten collinear segments, followed by flat points every 5 ns for 250 ns after a rising edge and every 4 ns for 60 ns after a falling edge (`scripts/bench_clock.py`, which writes `bench/clock.inc`). Each point is a breakpoint after which ngspice restarts with a short step. The waveform is the same trapezoid. EN's 5 ns edges are written in 1 ns segments for the same reason.
-- Attempts, each on the 12 perturbed stand-in runs unless stated: edges in 2 segments, 3 of 12 stopped (one at the EN edge); in 4 segments, 1 of 12; in 10 segments, none, but the whole proof then still stopped 110 ns after a rising edge at typical +-38.2 mV (5.38 ms) and at ss 1.08 V 70 C (3.78 ms). With the flat points after each edge added, all 12 stand-in runs and the whole proofs at those two cases and at ff 1.32 V -10 C finished.
-- The logic's XSPICE devices make ngspice cut the truncation tolerance to 1. The proof sets `xtrtol=7`, which restores the default.
+- The bench clock is a PWL whose 20 ns edges are cut into five collinear segments, followed by flat points every 10 ns from 20 to 160 ns after a rising edge and every 8 ns from 5 to 45 ns after a falling edge (`scripts/bench_clock.py`, which writes `bench/clock.inc`). Each point is a breakpoint after which ngspice restarts with a short step. The waveform is the same trapezoid. EN's 5 ns edges are written in 1 ns segments for the same reason.
+- Attempts, each on the 12 perturbed stand-in runs unless stated: edges in 2 segments, 3 of 12 stopped (one at the EN edge); in 4 segments, 1 of 12; in 10 segments, none, but the whole proof then still stopped 110 ns after a rising edge at typical +-38.2 mV (5.38 ms) and at ss 1.08 V 70 C (3.78 ms). With flat points after each edge (then every 5 ns for 250 ns after a rise and every 4 ns for 60 ns after a fall) all 12 stand-in runs and the whole proofs at those two cases and at ff 1.32 V -10 C finished. The sparser grid above (five segments, 10 ns and 8 ns) also passed all 12 stand-in runs and costs fewer points.
+- The comparator is clocked only while the search runs: altzin_cal raises a compare enable from the settle phase to the end of the search, and the comparator clock is NAND3(TRK, CLK delayed, compare enable). Outside the search its whole chain stands still, so a clock edge there can't start the failing step, and the held output sees no comparator kick after calibration.
 
-The circuit was not changed for this. The regenerative chain of the comparator is what the design needs; the fault is a step across it that the simulator can't recover from.
+The circuit's regenerative chain is what the design needs; the fault is a step across it that the simulator can't recover from.
+
+### A latch moved by one step
+
+With the grid above, the typical proof finished but the +40 mV search ended at code 111 instead of 119, 6.3 mV off. A run saving the comparator's nodes showed why. At 1080.37 us, at the first corner of a rising CLK edge, after a step of 0.49 us, ngspice took one step of 0.76 ns. In that one step the comparator's finished latch went from set to reset, the StrongARM evaluated and the SR latch turned DEC to 'drop' with OUT at +165 mV, while CLK had moved only 40 mV and no gate had an input change. The same run with the default sparse solver did the same. With 1 fF of wiring on the latch nodes it did the same.
+
+The cause was the proof's `xtrtol=7`. It had raised the truncation tolerance from 1 (which ngspice sets when XSPICE devices are present) to its default of 7, which had cut the proof's run time by about a quarter. With the tolerance at 1 the first step after that breakpoint is 0.02 ns, and the run passes the edge with the latch nodes moving less than 0.3 mV. A run with the step capped at 50 ns also passed, at 2.6 times the time points. The proof now keeps the tolerance at 1. The instrumented model was not run on this case; the likely mechanism is the one above, Newton's method on a regenerative chain with no voltage limiting, which here converged to the chain's other stable state instead of to NaN.
 
 ## Comparator timing
 
