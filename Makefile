@@ -51,8 +51,9 @@ CROSSED        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 SHORT_BENCHES  := startup clkgen dac vgbias polarity loop noise vgdc zin
 
 robust: build layout
-	-signoff sim robust/crossed.toml proof --corner $(CROSSED) --samples 0 --out $(BUILD)/robust -j $(JOBS) > $(BUILD)/robust.txt 2>&1
-	-signoff sim signoff/altzin.toml proof --corner typical --samples 0 --at voff1=0.0382 --at voff2=-0.0382 --out $(BUILD)/robust-38mv -j 1 > $(BUILD)/robust-38mv.txt 2>&1
+	( signoff sim robust/crossed.toml proof --corner $(CROSSED) --samples 0 --out $(BUILD)/robust -j $(JOBS) > $(BUILD)/robust.txt 2>&1 || true ) & \
+	( signoff sim signoff/altzin.toml proof --corner typical --samples 0 --at voff1=0.0382 --at voff2=-0.0382 --out $(BUILD)/robust-38mv -j 1 > $(BUILD)/robust-38mv.txt 2>&1 || true ); \
+	wait
 	cp $(BUILD)/robust.txt robust/proof_crossed.txt
 	cp $(BUILD)/robust-38mv.txt robust/proof_38mv.txt
 

@@ -191,7 +191,7 @@ foreach rarm 500e3 10e6
       meas ac fcross when loop_db=0 fall=last
       meas ac phcross find loop_ph when loop_db=0 fall=last
       let margin = 180 + phcross
-      echo loop=$loopname source_ohm=$rarm tracking=$held crossover_hz=$&fcross margin_deg=$&margin
+      echo "loop: $loopname, source $rarm ohm, tracking $held, crossover $&fcross Hz, margin $&margin deg"
 
       if $rarm < 1e6
         if $sign < 0

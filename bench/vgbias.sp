@@ -5,12 +5,16 @@ altzin pseudo-resistor charge with a clipped output
 * one instance and low in the other. The other stack of each instance sits at
 * 0 V with its virtual ground at the same level, so subtracting its charge
 * removes the junction leakage into the well that flows with no voltage across.
+* An output can't rise above the supply, so at 1.08 V the high side stops at the
+* rail with 0.63 V across; driven to 1.15 V it would forward-bias the pseudo-resistor's
+* drain into its n-well.
 .param vlow=0.1 vclip=0.7
+.param vhigh={min(vlow+0.35+vclip, vdd)}
 
 vdd vdd 0 {vdd}
 vgp1 vgp1 0 {vlow+0.35}
 vgn1 vgn1 0 {vlow+0.35}
-vop1 oap1 0 pwl(0 {vlow+0.35} 1u {vlow+0.35+vclip})
+vop1 oap1 0 pwl(0 {vlow+0.35} 1u {vhigh})
 von1 oan1 0 {vlow+0.35}
 xup vdd 0 vgp1 vgn1 oap1 oan1 0 vdd altzin_vgbias
 

@@ -107,10 +107,10 @@ other cells from their netlists.
      - serious
      - Designed in with R1: all four chopper switches on during reset, C_FB
        switches released first.
-     - ``proof`` at +-40 mV without mismatch: codes 119 and 7, settle phases
-       within 0.12 mV of each other at OUT (up to 4.4 mV in the typical
-       mismatch samples); ``clkgen``: ``park_delay_ns``. A +-38.2 mV proof
-       stopped on the time-step failure in the design notes.
+     - ``proof`` at +-40 mV without mismatch (``signoff sim``, extracted):
+       codes 119 / 7 at typical, 120 / 6 at slow_cold, 120 / 7 at fast_hot;
+       ``make robust`` at +-38.2 mV, typical: codes 117 / 9, 456 uV;
+       ``clkgen``: ``park_delay_ns``
    * - S3
      - With EN tied high at power-up the logic is never reset and can wake in
        the done state.

@@ -80,6 +80,24 @@ With the grid above, the typical proof finished but the +40 mV search ended at c
 
 The cause was the proof's `xtrtol=7`. It had raised the truncation tolerance from 1 (which ngspice sets when XSPICE devices are present) to its default of 7, which had cut the proof's run time by about a quarter. With the tolerance at 1 the first step after that breakpoint is 0.02 ns, and the run passes the edge with the latch nodes moving less than 0.3 mV. A run with the step capped at 50 ns also passed, at 2.6 times the time points. The proof now keeps the tolerance at 1. The instrumented model was not run on this case; the likely mechanism is the one above, Newton's method on a regenerative chain with no voltage limiting, which here converged to the chain's other stable state instead of to NaN.
 
+## Run time of the proof
+
+The locked gain and offset rows run the proof at three corners with five mismatch samples each, plus the nominal runs: 18 proofs a sign-off.
+
+- **Points.** A proof takes 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
+- **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
+- **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
+- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the end of the second search. Withdrawn.
+- **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
+
+## Crossed corners
+
+`make crossed` runs each block's short bench once at the crossings that the specification's ranges allow (robust/crossed.toml: ss 70 C 1.08 V, ff -10 C 1.32 V, ff 70 C 1.08 V, and the MOS corners against the opposite passive corner), and writes what sign-off printed into robust/benches_crossed.txt; `make robust` does the same for the proof (robust/proof_crossed.txt, robust/proof_38mv.txt).
+
+- **Pseudo-resistor charge at ff 70 C 1.08 V.** The vgbias bench drove the clipped output to 0.45 + 0.7 V = 1.15 V whatever the supply, and at 1.08 V it read 0.251 fC against 0.2. Above the supply the pseudo-resistor's drain is forward-biased into its n-well, which no output can do. The bench now stops the high side at the supply: 0.188 fC there (`signoff sim robust/crossed.toml vgbias`), and the sign-off corners, whose supply is above 1.15 V at fast_hot, are unchanged.
+- **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section; the noise row is on the pending list.
+- Every other short bench met its rows at the crossings: zin 373.6 Mohm at worst (ff_hot_wcs), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82 mV (ss_cold_bcs), the comparator's offset sigma 1.32 mV over 3 samples, DAC polarity, non-overlap and release order.
+
 ## Comparator timing
 
 - **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. A first fix kept the comparator evaluated through the hold half and reset it 50 us into the next phase; the held OUT then drooped with the gate leakage of the evaluated input pair, whose drains sit at opposite rails, by 0.12% at slow_cold and 4.2% at fast_hot. The comparator now resets itself a few gate delays after it decides, while OUT still tracks, and stays reset until CK falls; the comparator clock is NAND(TRK, CLK delayed by about 70 ns on its rising edge), which can't glitch at a chop edge.
