@@ -38,11 +38,16 @@ $(BUILD)/altzin_core.gds: layout/altzin_core.py
 proof: build layout
 	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
 
-# Both configurations run even when the first fails; the exit status is the worse.
+# The core's configuration (DRC, LVS, extraction, its capacitance row) runs beside
+# the whole design's, which simulates the same extraction; its output follows. Both
+# run to the end, and the exit status is the worse.
 signoff: build layout
+	mkdir -p $(BUILD)
 	status=0; \
-	signoff run signoff/altzin_core.toml -j $(JOBS) || status=1; \
+	signoff run signoff/altzin_core.toml -j 1 > $(BUILD)/signoff-core.log 2>&1 & core=$$!; \
 	signoff run signoff/altzin.toml -j $(JOBS) || status=1; \
+	wait $$core || status=1; \
+	cat $(BUILD)/signoff-core.log; \
 	exit $$status
 
 # Crossed corners and the +-38.2 mV proof, outside CI. Each writes what signoff

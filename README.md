@@ -15,35 +15,42 @@ The chop rate is 5 kHz: a phase is two CLK periods. The demodulator tracks in th
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by `signoff sim signoff/altzin.toml BENCH` on 2026-12-20 at the three locked corners, typical / slow_cold / fast_hot, without mismatch unless stated. The limits are the specification's locked rows.
+The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026-12-20 at the three locked corners, typical / slow_cold / fast_hot, without mismatch unless stated. The core (chopper, C_IN, C_FB, C_PFL, input pair) is simulated as extracted from its layout, every other cell from its netlist. The limits are the specification's locked rows, or the project's own where marked.
 
 | Figure | typical / slow_cold / fast_hot | Bench | Limit |
 |---|---|---|---|
-| Whole circuit, +40 and -40 mV bridges then +-10 mV steps (limit_use) | 0.294 / 0.265 / 0.531 | `proof` | at most 1 |
-| Gain, bridge EMF to demodulated output | 31.84 / 31.88 / 31.66 V/V | `proof` | 31.36 to 32.64 |
-| Offset after calibration, worse bridge | 440 / 397 / 600 uV | `proof` | at most 1500 uV |
-| Final codes, +40 / -40 mV bridge | 119 / 7 at each corner | `proof` | printed |
+| Whole circuit, +40 and -40 mV bridges then +-10 mV steps (limit_use) | 0.423 / 0.462 / 0.680 | `proof` | at most 1 |
+| Gain, bridge EMF to demodulated output | 31.863 / 31.889 / 31.565 V/V | `proof` | 31.36 to 32.64 |
+| Offset after calibration, worse bridge | 635 / 692 / 199 uV | `proof` | at most 1500 uV |
+| Final codes, +40 / -40 mV bridge | 119 / 7, 120 / 6, 120 / 7 | `proof` | printed |
 | Enable to calibrated output | 1.54 ms at each corner | `proof` | at most 5 ms |
-| Supply current, calibrated and chopping | 4.33 / 3.64 / 5.31 uA | `proof` | at most 10 uA at typical |
-| Whole-period OUT against the held value | 0.058 / 0.054 / 0.031 % | `proof` | at most 0.1 % |
-| Input impedance | 763 / 799 / 513 Mohm | `zin` | at least 300 Mohm |
-| Input-referred thermal noise at 5 kHz | 91.9 / 86.9 / 106.2 nV/rtHz | `noise` | at most 120 nV/rtHz |
-| Total unchopped noise at 5 kHz, with flicker | 174 / 167 / 186 nV/rtHz | `noise` | printed |
+| Supply current, calibrated and chopping | 6.31 / 5.11 / 7.78 uA | `proof` | at most 10 uA at typical |
+| Whole-period OUT against the held value | 0.032 / 0.025 / 0.002 % | `proof` | at most 0.1 % (project) |
+| Input impedance | 586 / 616 / 413 Mohm | `zin` | at least 300 Mohm |
+| Input-referred noise at 5 kHz, flicker included | 107.1 / 95.7 / 134.9 nV/rtHz | `noise` | at most 120 nV/rtHz; missed at fast_hot |
+| Fitted white floor, printed apart | 80.8 / 75.9 / 86.4 nV/rtHz | `noise` | printed |
+| Folded noise of the track-and-hold, an estimate | 279.8 / 248.2 / 328.4 nV/rtHz | `noise` | printed |
 | Bench bridge noise, printed apart | 91.0 / 85.2 / 97.3 nV/rtHz | `noise` | printed |
-| Differential loop phase margin | 87.1 / 87.4 / 86.7 deg | `loop` | at least 55 deg |
-| Common-mode loop phase margin | 65.7 / 84.6 / 60.7 deg | `loop` | at least 55 deg |
-| Differential margin with a 10 Mohm source | 55.7 / 56.8 / 55.6 deg | `loop` | printed |
+| VG - OA at the operating point with reset released | -72 / +67 / -132 mV | `vgdc` | printed |
+| Saturation margin of the input pair and its tail there | 320 / 105 / 198 mV | `vgdc` | above 0 (project) |
+| Differential loop phase margin | 88.6 / 89.4 / 88.2 deg | `loop` | at least 55 deg |
+| Common-mode loop phase margin | 76.6 / 82.2 / 69.4 deg | `loop` | at least 55 deg |
+| Differential margin with a 10 Mohm source | 53.8 / 54.7 / 53.9 deg | `loop` | printed |
 | Bias start-up after a 1 us supply ramp | 6.6 / 8.5 / 5.4 us | `startup` | at most 200 us |
 | Bias start-up after a 1 ms supply ramp | settled before the supply reaches 90% | `startup` | at most 200 us |
-| Pseudo-resistor charge, 0.7 V for 300 us | 0.14 fC at fast_hot | `vgbias` | at most 0.2 fC |
-| Comparator offset, 20 mismatch samples | sigma 1.36 mV at typical | `comp` | at most 3 mV |
-| Output at code 0 and code 127 (subtracting DAC) | +-173 / +-169 / +-178 mV | `polarity` | opposite, correct signs |
+| Pseudo-resistor charge, 0.7 V for 300 us | 0.140 fC at fast_hot | `vgbias` | at most 0.2 fC (project) |
+| Output at code 0 and code 127 (subtracting DAC) | +-161 / +-158 / +-164 mV | `polarity` | opposite, correct signs (project) |
 | DAC charge per code step | -4.57 / -5.00 / -4.13 fC | `dac` | printed |
-| Chopper phase non-overlap | 33 / 42 / 31 ns | `clkgen` | above 0 |
-| C_FB switches open before the chopper leaves reset | 66 / 85 / 58 ns | `clkgen` | above 0 |
-| Logic outputs unknown after reset (Icarus) | 0 | `logic` | 0 |
+| Chopper phase non-overlap | 33.4 / 41.9 / 30.5 ns | `clkgen` | above 0 (project) |
+| C_FB switches open before the chopper leaves reset | 65.7 / 85.3 / 58.4 ns | `clkgen` | above 0 (project) |
 
-The gain and offset rows also run five mismatch samples at each corner. In the CI run of `signoff run` (2026-12-20), the typical samples and fast_hot samples 1, 3, 4 and 5 finish inside the limits (gain 31.60 to 31.90, offset at most 844 uV), but all five slow_cold samples and fast_hot sample 2 stop with a time step too small, so both rows stay on the pending list. One typical sample reads 0.105% on the held-output figure, which the project row judges only without mismatch. The stretch rows are not met: the input impedance is 513 Mohm at fast_hot against 1 Gohm, and the gain 31.66 at fast_hot against 31.84 to 32.16. signoff/pending lists every row that is not met or not built yet, with its reason.
+The noise figure is the .noise density of the unchopped CCIA at the chop frequency. The folded-noise figure is an estimate (`scripts/sampled_noise.py`): it takes OA's .noise spectrum and the track path's gain, and assumes that each phase holds OA as it stood at the end of its track window. It is printed and gates nothing.
+
+With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), 14 of the 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.545 to 31.893, and the offset is at most 1050 uV (fast_hot sample 1). fast_hot sample 2 stops with a time step too small at 1.480 ms, at a rising CLK edge just after its first search, so the gain and offset rows stay on the pending list. In the samples the chopper's ripple shows: the two settle phases differ at OUT by up to 48 mV, and the whole-period OUT differs from the held value by up to 0.45%, which the project row judges without mismatch only.
+
+Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 413 Mohm at fast_hot against 1 Gohm, gain 31.565 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`), the proof at ff, 1.32 V, -10 C stops with a time step too small at 3.13 ms; the other four and the +-38.2 mV case finish. signoff/pending lists every row that is not met or not built yet, with its reason.
+
+The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 
 ## Running it
 
