@@ -1,5 +1,6 @@
 altzin comparator offset and decision time
 .include ../cir/altzin_comp.sp
+.include clock.inc
 
 * The first run steps the input across +-10 mV, one step per clock period.
 * The second run puts 1 mV either side of the offset found, then +-1 V.
@@ -13,11 +14,11 @@ altzin comparator offset and decision time
 Vsupply vdd 0 {vdd}
 
 * CLOCK
-* 20 kHz through 1 kOhm straight into CK, in place of the clock generator buffer
-Vclock clock_src 0 pulse(0 {vdd} 25u 5n 5n 25u 50u)
-Rclock clock_src ck 1k
-* Clock wire and buffer output load
-Cck_wire ck 0 100f
+* The bench clock of the whole-circuit proof, straight into CK in place of the
+* clock generator. Its edges carry breakpoints: with a plain 5 ns pulse one
+* mismatch sample stopped with a time step too small at a clock edge while the
+* inputs stood at +-0.5 V.
+xclock ck bench_clock delay=25u
 
 * INPUTS
 * A ramp less a sawtooth gives 0.25 mV steps with 100 ns edges. The first period

@@ -161,9 +161,11 @@ other cells from their netlists.
        and the truncation tolerance stays at 1, which also stopped a latch from
        changing state in one step.
      - ``proof`` at the three corners (``signoff sim``, extracted: codes
-       119/7, 120/6, 120/7; gain 31.863, 31.889, 31.565); the five samples a
-       corner in sign-off; ``make robust`` for the crossed corners and the
-       +-38.2 mV case (results in robust/)
+       119/7, 120/6, 120/7; gain 31.863, 31.889, 31.565); 14 of the 15
+       samples; ``make robust``: four of the five crossed corners and the
+       +-38.2 mV case (results in robust/). Still open: fast_hot sample 2
+       stops at 1.480 ms and ff 1.32 V -10 C at 3.130 ms (design notes;
+       pending list)
    * - B2
      - The noise row printed a white floor fitted under a flicker slope, while
        the density at 5 kHz, where chopping returns it, was 167 to 186

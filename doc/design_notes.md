@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first transistor design, with its cause and the fix. Figures are from single-corner schematic runs unless stated.
+Each entry is a failure met while building the design, with its cause and the fix, or the attempts where it stands. Entries written before the core was drawn take their figures from schematic runs; the sections on time-step failures, noise, the operating point, run time and crossed corners take theirs from runs that simulate the extracted core, unless they say "schematic".
 
 ## OTA
 
@@ -57,7 +57,7 @@ Each entry is a failure met while building the first transistor design, with its
 
 ## Whole-circuit time-step failures
 
-The landed proof still stopped with "time step too small" in six of the fifteen mismatch samples, in the +-38.2 mV run at typical (255 us) and at the crossed corners ff 1.32 V -10 C (555 us), ff 1.08 V 70 C (1.855 ms) and ss 1.08 V 70 C (5.13 ms). We bisected it on scratch decks made from the sign-off run deck, which are not kept. They are listed here by what was swapped, and every stand-in was for diagnosis only.
+The landed proof still stopped with "time step too small" in six of the fifteen mismatch samples, in the +-38.2 mV run at typical (255 us) and at the crossed corners ff 1.32 V -10 C (555 us), ff 1.08 V 70 C (1.855 ms) and ss 1.08 V 70 C (5.13 ms). We bisected it on scratch decks made from the sign-off run deck of the schematic design, which are not kept. They are listed here by what was swapped, and every stand-in was for diagnosis only.
 
 - **A quick case.** The ff 1.32 V -10 C proof stops within a minute of CPU, at 255 or 555 us. One failing run says little, because any change to the circuit or the options moves the step sequence and with it the failure. We therefore ran each variant with 6 to 12 perturbed clocks (edge times and the CLK phase shifted by a few ns), up to 870 us, and counted the runs that stopped. The unchanged circuit with the logic replaced by sources stopped in 7 of 12.
 - **The logic is not needed.** With the d_cosim logic and its bridges replaced by sources that play the same sequence, 7 of 12 runs still stopped. With the logic the same failures occur, so the cause is analog.
@@ -79,6 +79,15 @@ The circuit's regenerative chain is what the design needs; the fault is a step a
 With the grid above, the typical proof finished but the +40 mV search ended at code 111 instead of 119, 6.3 mV off. A run saving the comparator's nodes showed why. At 1080.37 us, at the first corner of a rising CLK edge, after a step of 0.49 us, ngspice took one step of 0.76 ns. In that one step the comparator's finished latch went from set to reset, the StrongARM evaluated and the SR latch turned DEC to 'drop' with OUT at +165 mV, while CLK had moved only 40 mV and no gate had an input change. The same run with the default sparse solver did the same. With 1 fF of wiring on the latch nodes it did the same.
 
 The cause was the proof's `xtrtol=7`. It had raised the truncation tolerance from 1 (which ngspice sets when XSPICE devices are present) to its default of 7, which had cut the proof's run time by about a quarter. With the tolerance at 1 the first step after that breakpoint is 0.02 ns, and the run passes the edge with the latch nodes moving less than 0.3 mV. A run with the step capped at 50 ns also passed, at 2.6 times the time points. The proof now keeps the tolerance at 1. The instrumented model was not run on this case; the likely mechanism is the one above, Newton's method on a regenerative chain with no voltage limiting, which here converged to the chain's other stable state instead of to NaN.
+
+### Still stopping
+
+Two runs still stop with a time step too small, each at a breakpoint of the bench clock:
+
+- fast_hot mismatch sample 2 stops at 1.480 ms, at the first corner of the rising CLK edge that follows the end of the first search (`signoff sim signoff/altzin.toml proof --samples 5`). It was one of the six samples that stopped before the fix, then at another time.
+- The crossed corner ff, 1.32 V, -10 C stops at 3.130 ms, at the flat point 50 ns after a rising edge, in the second calibration (`make robust`). A diagnosis run of the same deck that saved every node and so capped the step at 20 ns stopped instead at 2.105 ms, with the solver naming the bias's RDY detector node.
+
+The other 17 locked proofs, the other four crossed corners and the +-38.2 mV case finish. These two failures are not diagnosed; the gain and offset rows and the crossed case stay on the pending list.
 
 ## Run time of the proof
 
