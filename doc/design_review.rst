@@ -197,7 +197,8 @@ other cells from their netlists.
        saturation there, at every corner with five samples. The noise and loop
        benches search the same level and print it.
      - ``vgdc`` (``signoff sim``, extracted): VG - OA of -72 / +67 / -132 mV,
-       saturation margin 320 / 105 / 198 mV
+       saturation margin 320 / 105 / 198 mV, and at least 89.5 mV over five
+       samples a corner
    * - B5
      - With no capacitance at the bridge outputs, the proof's gain shows almost
        none of the loading that Z_in predicts.
@@ -212,4 +213,6 @@ other cells from their netlists.
      - The comparator stands still outside the search, and the bench clock's
        breakpoints were thinned to the sparsest grid that passed the stand-in
        runs. Each bench's CPU time is in the design notes.
-     - CI time in the closing record; CPU table in the design notes
+     - Sign-off run of a clean clone: 54 minutes, 315 of its 395 CPU minutes
+       in the 18 proofs (CPU table in the design notes); still above the 45
+       minutes aimed for

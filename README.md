@@ -41,16 +41,18 @@ The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026
 | Pseudo-resistor charge, 0.7 V for 300 us | 0.140 fC at fast_hot | `vgbias` | at most 0.2 fC (project) |
 | Output at code 0 and code 127 (subtracting DAC) | +-161 / +-158 / +-164 mV | `polarity` | opposite, correct signs (project) |
 | DAC charge per code step | -4.57 / -5.00 / -4.13 fC | `dac` | printed |
+| Comparator offset, 20 mismatch samples | sigma 1.36 mV at typical | `comp` | at most 3 mV (project) |
 | Chopper phase non-overlap | 33.4 / 41.9 / 30.5 ns | `clkgen` | above 0 (project) |
 | C_FB switches open before the chopper leaves reset | 65.7 / 85.3 / 58.4 ns | `clkgen` | above 0 (project) |
+| Logic outputs unknown after reset (Icarus) | 0 | `logic` | 0 |
 
 The noise figure is the .noise density of the unchopped CCIA at the chop frequency. The folded-noise figure is an estimate (`scripts/sampled_noise.py`): it takes OA's .noise spectrum and the track path's gain, and assumes that each phase holds OA as it stood at the end of its track window. It is printed and gates nothing.
 
-With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), 14 of the 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.545 to 31.893, and the offset is at most 1050 uV (fast_hot sample 1). fast_hot sample 2 stops with a time step too small at 1.480 ms, at a rising CLK edge just after its first search, so the gain and offset rows stay on the pending list. In the samples the chopper's ripple shows: the two settle phases differ at OUT by up to 48 mV, and the whole-period OUT differs from the held value by up to 0.45%, which the project row judges without mismatch only.
+With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), 14 of the 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.545 to 31.893, and the offset is at most 1050 uV (fast_hot sample 1). fast_hot sample 2 stops with a time step too small at 1.480 ms, at a rising CLK edge just after its first search, so the gain and offset rows stay on the pending list. The vgdc operating point with five samples a corner (`signoff sim signoff/altzin.toml vgdc --samples 5`) keeps the pair and tail in saturation by at least 89.5 mV (slow_cold sample 4). In the proof's samples the chopper's ripple shows: the two settle phases differ at OUT by up to 48 mV, and the whole-period OUT differs from the held value by up to 0.45%, which the project row judges without mismatch only.
 
 Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 413 Mohm at fast_hot against 1 Gohm, gain 31.565 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`), the proof at ff, 1.32 V, -10 C stops with a time step too small at 3.13 ms; the other four and the +-38.2 mV case finish. signoff/pending lists every row that is not met or not built yet, with its reason.
 
-The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
+The sign-off run of a clean clone (`bash .ci/run`) takes about 54 minutes on eight cores, four fifths of it in the 18 proofs. The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 
 ## Running it
 

@@ -21,6 +21,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Offset sigma 3.17 mV.** With a 4 um2 pair and 0.5 um2 latch devices the latch offsets were divided by a gain of only about 3. A 24 um2 pair and 6 um2 latch devices give 1.36 mV over 20 samples at typical.
 - **Decisions not monotonic near zero.** The SR latch sat directly on the StrongARM outputs; equal inverters now buffer both sides.
 - **Latch flipping before CK rose.** ngspice's default truncation tolerance took nanosecond steps across the clock edges; the comparator bench sets trtol = 1.
+- **Comparator bench stopping at a clock edge.** With 1 fF of wiring added on the self-timed latch nodes, mismatch sample 9 of the comparator bench stopped with a time step too small at 275 us, at a clock edge with the inputs at +-0.5 V (sign-off run of a clean clone). The bench now takes its clock from the proof's bench clock, whose edges carry breakpoints, and all 20 samples finish (sigma 1.36 mV, `signoff sim signoff/altzin.toml comp --samples 20`).
 
 ## Virtual ground
 
@@ -99,12 +100,30 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the end of the second search. Withdrawn.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
+Each bench's cost in the sign-off run of a clean clone (`bash .ci/run`, eight runs at a time on eight cores), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
+
+| Bench | Runs | CPU minutes, all runs | Longest run, minutes |
+|---|---|---|---|
+| proof | 18 | 315 | 20.2 |
+| comp | 20 | 28 | 1.6 |
+| zin | 3 | 24 | 8.1 |
+| polarity | 3 | 12.5 | 4.3 |
+| clkgen | 3 | 5.1 | 1.8 |
+| startup | 6 | 4.3 | 1.0 |
+| loop | 3 | 2.5 | 0.9 |
+| noise | 3 | 1.2 | 0.6 |
+| vgdc | 5 | 1.2 | 0.3 |
+| vgbias, logic | 1 each | under 0.1 | under 0.1 |
+
+The proof is four fifths of the total, and the whole run took 54 minutes after the installs, against 45 aimed for. Three waves of eight proofs set that time, so a shorter proof is what would cut it.
+
 ## Crossed corners
 
 `make crossed` runs each block's short bench once at the crossings that the specification's ranges allow (robust/crossed.toml: ss 70 C 1.08 V, ff -10 C 1.32 V, ff 70 C 1.08 V, and the MOS corners against the opposite passive corner), and writes what sign-off printed into robust/benches_crossed.txt; `make robust` does the same for the proof (robust/proof_crossed.txt, robust/proof_38mv.txt).
 
 - **Pseudo-resistor charge at ff 70 C 1.08 V.** The vgbias bench drove the clipped output to 0.45 + 0.7 V = 1.15 V whatever the supply, and at 1.08 V it read 0.251 fC against 0.2. Above the supply the pseudo-resistor's drain is forward-biased into its n-well, which no output can do. The bench now stops the high side at the supply: 0.188 fC there (`signoff sim robust/crossed.toml vgbias`), and the sign-off corners, whose supply is above 1.15 V at fast_hot, are unchanged.
 - **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section; the noise row is on the pending list.
+- robust/benches_crossed.txt comes from `make crossed` run before the vgbias bench stopped the output at the supply and before the comparator bench took the bench clock, so it still shows 0.251 fC; the 0.188 fC above comes from the rerun of vgbias alone at the three 1.08 V crossings. The comparator's crossed samples were not rerun with the new clock.
 - Every other short bench met its rows at the crossings: zin 373.6 Mohm at worst (ff_hot_wcs), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82 mV (ss_cold_bcs), the comparator's offset sigma 1.32 mV over 3 samples, DAC polarity, non-overlap and release order.
 
 ## Comparator timing
