@@ -32,7 +32,8 @@ xrdn VGN RSTB VGN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0
 * The thin-oxide pair sources 3 to 50 pA into each VG through its gate, far more than
 * the pseudo-resistors carry, so VG rises until that current finds a way out. Without
 * a sink it settles 0.15 to 0.3 V above OA, where the tail leaves saturation. The gate
-* tunnelling of an inverted NMOS to ground takes the current and holds VG near OA.
+* tunnelling of an inverted NMOS to ground takes the current and holds VG within
+* about 0.13 V of OA (above it at slow_cold, below it at fast_hot).
 xsinkp VSS VGP VSS VSS sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 9 um2 keeps the tail saturated at ss, 1.08 V
 xsinkn VSS VGN VSS VSS sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ matched to xsinkp
 

@@ -52,7 +52,7 @@ With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --sa
 
 Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 413 Mohm at fast_hot against 1 Gohm, gain 31.565 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`), the proof at ff, 1.32 V, -10 C stops with a time step too small at 3.13 ms; the other four and the +-38.2 mV case finish. signoff/pending lists every row that is not met or not built yet, with its reason.
 
-The sign-off run of a clean clone (`bash .ci/run`) takes about 54 minutes on eight cores, four fifths of it in the 18 proofs. The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
+The sign-off run of a clean clone (`bash .ci/run`) took 54 minutes on eight cores in a run that failed on one comparator sample (since mended), and 65 minutes in the passing run, which shared the machine with two other simulations for part of the time; four fifths of it is the 18 proofs. The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 
 ## Running it
 
