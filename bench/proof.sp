@@ -7,7 +7,7 @@ altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 * EMF steps through 0, +10 mV and -10 mV, 300 us each. Each step falls 5 us
 * after a chop edge, so every level holds one whole chop period after its first
 * phase.
-.param ten1=40u tstep1=1.7853m ten2=2.4m tstep2=4.1353m dwell=300u
+.param ten1=40u tstep1=2.0853m ten2=2.7m tstep2=4.7353m dwell=300u
 .param toff1={tstep1+2*dwell}
 .param voff1=40m voff2=-40m vstep=10m
 
@@ -62,7 +62,7 @@ coutn outn 0 2p
 
 .control
 save v(outp) v(outn) v(done) v(en) v(clk) v(inp) v(bp) v(bn) v(inn) i(vsupply) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-tran 0.5u 4.74m
+tran 0.5u 5.34m
 
 * Averages come from running integrals taken on the simulator's own time
 * points, so the resampling below can't alias the edges.

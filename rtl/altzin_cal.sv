@@ -20,6 +20,7 @@ module altzin_cal (
   logic [6:0] trial;          // one-hot bit under test
   logic [6:0] code;
   logic       reset_hold;
+  logic       recentred;      // the search's re-centring reset is done
   logic       chop_edge;
 
   // ENABLE SYNCHRONISER
@@ -41,6 +42,7 @@ module altzin_cal (
       chop       <= 1'b0;
       trk        <= 1'b0;
       reset_hold <= 1'b1;
+      recentred  <= 1'b0;
       done       <= 1'b0;
       cmp        <= 1'b0;
     end else if (chop_edge) begin
@@ -70,6 +72,18 @@ module altzin_cal (
             step <= FINISHED;
             done <= 1'b1;
             cmp  <= 1'b0;
+          end else if (trial[5] && !recentred) begin
+            // RE-CENTRING RESET
+            // The settle phases and the trials of bits 6 and 5 clip OA, and
+            // while it is clipped VG leaves its virtual ground and the gate
+            // currents move charge onto C_FB. One phase of reset with the
+            // chopper and DAC parked clears that charge; the search goes on
+            // with bit 4 after the usual two settle phases.
+            step       <= RESET;
+            count      <= 2'd3;
+            reset_hold <= 1'b1;
+            recentred  <= 1'b1;
+            cmp        <= 1'b0;
           end
         end
 

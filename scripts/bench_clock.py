@@ -4,14 +4,17 @@ import sys
 # onto 100 fF. Every PWL corner is a breakpoint, after which ngspice restarts
 # with a short step. The edges are cut into collinear segments and flat points
 # follow each edge while the clock generator, the logic and the comparator
-# switch, so that no step spans a chain of switching gates. The waveform is the
-# plain trapezoid all the same.
+# switch, so that no step spans a chain of switching gates. Two flat points
+# before each edge end the long quiet step before the edge starts, so that the
+# first step of an edge never follows one of half a microsecond. The waveform
+# is the plain trapezoid all the same.
 PERIOD = 50e-6
 HIGH = 24.98e-6
 EDGE = 20e-9
 SEGMENTS = 5
 AFTER_RISE = (20e-9, 160e-9, 10e-9)      # first, last, spacing of the flat points
 AFTER_FALL = (5e-9, 45e-9, 8e-9)
+BEFORE_EDGE = (-100e-9, -20e-9)        # flat points before each edge
 
 
 def flat(start, first, last, spacing, level):
@@ -24,8 +27,9 @@ def points():
     rise = [(EDGE * index / SEGMENTS, index / SEGMENTS) for index in range(SEGMENTS + 1)]
     fall_start = EDGE + HIGH
     fall = [(fall_start + EDGE * index / SEGMENTS, 1 - index / SEGMENTS) for index in range(SEGMENTS + 1)]
-    return (rise + flat(EDGE, *AFTER_RISE, 1.0) + [(fall_start, 1.0)] + fall[1:]
-            + flat(fall_start + EDGE, *AFTER_FALL, 0.0) + [(PERIOD, 0.0)])
+    return (rise + flat(EDGE, *AFTER_RISE, 1.0) + [(fall_start + lead, 1.0) for lead in BEFORE_EDGE]
+            + [(fall_start, 1.0)] + fall[1:] + flat(fall_start + EDGE, *AFTER_FALL, 0.0)
+            + [(PERIOD + lead, 0.0) for lead in BEFORE_EDGE] + [(PERIOD, 0.0)])
 
 
 def deck():

@@ -33,3 +33,12 @@ def test_breakpoints_cover_the_switching_windows():
     fall = bench_clock.EDGE + bench_clock.HIGH
     fall_window = [t for t in times if fall <= t <= fall + 60e-9]
     assert max(b - a for a, b in zip(fall_window, fall_window[1:])) <= 8e-9 + 1e-15
+
+
+def test_quiet_step_ends_before_each_edge():
+    times = [time for time, _ in bench_clock.points()]
+    fall = bench_clock.EDGE + bench_clock.HIGH
+    for edge in (fall, bench_clock.PERIOD):
+        before = [t for t in times if edge - 1e-6 <= t < edge]
+        assert before and edge - max(before) <= 20e-9 + 1e-15
+        assert len(before) >= 2
