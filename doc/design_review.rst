@@ -90,8 +90,15 @@ other cells from their netlists.
      - serious
      - Pseudo-resistors and reset switches that stay shut with 0.7 V across:
        two 80 um PMOS back to back, and a T-switch whose middle node is held at
-       VDD when off.
-     - ``vgbias``: ``charge_fc`` at fast_hot (project row)
+       VDD when off. While OA clips, VG also leaves its virtual ground by a few
+       millivolts and the pair's and sinks' gate currents move charge onto
+       C_FB; fast_hot sample 2 lost 1.58 mV that way (design notes). The
+       fallback named here is built: after the bit-5 decision the logic resets
+       for one phase with the chopper and DAC parked, then settles two phases
+       and goes on with bit 4.
+     - ``vgbias``: ``charge_fc`` at fast_hot (project row); ``proof`` at
+       fast_hot with five samples: worst offset 874 uV, sample 2 at 868 uV
+       (``signoff sim``, extracted)
    * - S1
      - An impedance read from the demodulated OUT misses the charge drawn while
        X settles in the first half of each phase, so 60 Mohm reads as 1.3 Gohm.
@@ -157,15 +164,15 @@ other cells from their netlists.
      - Bisection with stand-ins (design notes) found Newton's method failing
        across the comparator's regenerative chain in a step that spans it. The
        circuit changes at the comparator: it is clocked only while the search
-       runs. The bench clock carries breakpoints through each switching window,
-       and the truncation tolerance stays at 1, which also stopped a latch from
-       changing state in one step.
-     - ``proof`` at the three corners (``signoff sim``, extracted: codes
-       119/7, 120/6, 120/7; gain 31.863, 31.889, 31.565); 14 of the 15
-       samples; ``make robust``: four of the five crossed corners and the
-       +-38.2 mV case (results in robust/). Still open: fast_hot sample 2
-       stops at 1.480 ms and ff 1.32 V -10 C at 3.130 ms (design notes;
-       pending list)
+       runs. The bench clock carries breakpoints through each switching window
+       and two flat points before each edge, so that no edge starts right
+       after a long quiet step (the cause of the last two stops, found by
+       adding breakpoints before one failing edge), and the truncation
+       tolerance stays at 1, which also stopped a latch from changing state in
+       one step.
+     - ``proof`` at the three corners with five samples each, 18 of 18 runs
+       finished (``signoff sim``, extracted); ``make robust``: the crossed
+       corners and the +-38.2 mV case (results in robust/)
    * - B2
      - The noise row printed a white floor fitted under a flicker slope, while
        the density at 5 kHz, where chopping returns it, was 167 to 186

@@ -16,7 +16,7 @@ OFFSET_LIMIT = 1.5e-3
 DAC_STEP = 0.35785e-3
 
 CLK_PER_PHASE = 2
-SETTLE_PHASES = (7, 6)          # ends of the two settle phases after the re-centring reset, counted back from DONE
+SETTLE_PHASES = (6, 5)          # ends of the two settle phases after the re-centring reset, counted back from DONE
 HOLD_LEAD = 1e-6                # held value is read this long before a chop edge
 SETTLE_LEAD = 0.9               # phases from a level's start to the first chop edge of its window
 

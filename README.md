@@ -11,7 +11,7 @@ altzin is a microwatt front end for resistive bridge sensors on IHP SG13G2. A ca
  CLK (20 kHz) ─► altzin_clkgen ─► chopper, DAC, demodulator and comparator phases      altzin_bias ─► OTA, VCM, RDY
 ```
 
-The chop rate is 5 kHz: a phase is two CLK periods. The demodulator tracks in the second half of each phase and the comparator decides 75 us into it. Calibration takes 2 enable, 4 reset, 2 settle and 7 search phases; DONE then rises and the code is held.
+The chop rate is 5 kHz: a phase is two CLK periods. The demodulator tracks in the second half of each phase and the comparator decides 75 us into it. Calibration takes 2 enable, 4 reset, 2 settle and 2 search phases (bits 6 and 5), then 1 re-centring reset phase, 2 settle and 5 search phases (bits 4 to 0); DONE then rises and the code is held. The re-centring reset clears the charge that the gate currents move onto C_FB while the early trials clip OA.
 
 ## Results
 
@@ -19,13 +19,13 @@ The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026
 
 | Figure | typical / slow_cold / fast_hot | Bench | Limit |
 |---|---|---|---|
-| Whole circuit, +40 and -40 mV bridges then +-10 mV steps (limit_use) | 0.423 / 0.462 / 0.680 | `proof` | at most 1 |
-| Gain, bridge EMF to demodulated output | 31.863 / 31.889 / 31.565 V/V | `proof` | 31.36 to 32.64 |
-| Offset after calibration, worse bridge | 635 / 692 / 199 uV | `proof` | at most 1500 uV |
-| Final codes, +40 / -40 mV bridge | 119 / 7, 120 / 6, 120 / 7 | `proof` | printed |
-| Enable to calibrated output | 1.54 ms at each corner | `proof` | at most 5 ms |
+| Whole circuit, +40 and -40 mV bridges then +-10 mV steps (limit_use) | 0.423 / 0.174 / 0.685 | `proof` | at most 1 |
+| Gain, bridge EMF to demodulated output | 31.866 / 31.889 / 31.562 V/V | `proof` | 31.36 to 32.64 |
+| Offset after calibration, worse bridge | 634 / 16 / 515 uV | `proof` | at most 1500 uV |
+| Final codes, +40 / -40 mV bridge | 119 / 7, 120 / 7, 119 / 7 | `proof` | printed |
+| Enable to calibrated output | 1.84 ms at each corner | `proof` | at most 5 ms |
 | Supply current, calibrated and chopping | 6.31 / 5.11 / 7.78 uA | `proof` | at most 10 uA at typical |
-| Whole-period OUT against the held value | 0.032 / 0.025 / 0.002 % | `proof` | at most 0.1 % (project) |
+| Whole-period OUT against the held value | 0.028 / 0.098 / 0.022 % | `proof` | at most 0.1 % (project) |
 | Input impedance | 586 / 616 / 413 Mohm | `zin` | at least 300 Mohm |
 | Input-referred noise at 5 kHz, flicker included | 107.1 / 95.7 / 134.9 nV/rtHz | `noise` | at most 120 nV/rtHz; missed at fast_hot |
 | Fitted white floor, printed apart | 80.8 / 75.9 / 86.4 nV/rtHz | `noise` | printed |
@@ -48,9 +48,9 @@ The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026
 
 The noise figure is the .noise density of the unchopped CCIA at the chop frequency. The folded-noise figure is an estimate (`scripts/sampled_noise.py`): it takes OA's .noise spectrum and the track path's gain, and assumes that each phase holds OA as it stood at the end of its track window. It is printed and gates nothing.
 
-With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), 14 of the 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.545 to 31.893, and the offset is at most 1050 uV (fast_hot sample 1). fast_hot sample 2 stops with a time step too small at 1.480 ms, at a rising CLK edge just after its first search, so the gain and offset rows stay on the pending list. The vgdc operating point with five samples a corner (`signoff sim signoff/altzin.toml vgdc --samples 5`) keeps the pair and tail in saturation by at least 89.5 mV (slow_cold sample 4). In the proof's samples the chopper's ripple shows: the two settle phases differ at OUT by up to 48 mV, and the whole-period OUT differs from the held value by up to 0.45%, which the project row judges without mismatch only.
+With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), all 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.543 to 31.895, and the offset is at most 874 uV (fast_hot sample 3). The vgdc operating point with five samples a corner (`signoff sim signoff/altzin.toml vgdc --samples 5`) keeps the pair and tail in saturation by at least 89.5 mV (slow_cold sample 4). In the proof's samples the chopper's ripple shows: the two settle phases before bit 4 differ at OUT by up to 8.4 mV, and the whole-period OUT differs from the held value by up to 0.47% (fast_hot sample 1), which the project row judges without mismatch only.
 
-Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 413 Mohm at fast_hot against 1 Gohm, gain 31.565 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`), the proof at ff, 1.32 V, -10 C stops with a time step too small at 3.13 ms; the other four and the +-38.2 mV case finish. signoff/pending lists every row that is not met or not built yet, with its reason.
+Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 413 Mohm at fast_hot against 1 Gohm, gain 31.562 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`) the proof finishes at every crossing, but the +-38.2 mV case at typical stops with a time step too small at 4.28 ms, as the comparator decides in the second search. signoff/pending lists every row that is not met or not built yet, with its reason.
 
 The sign-off run of a clean clone (`bash .ci/run`) took 54 minutes on eight cores in a run that failed on one comparator sample (since mended), and 65 minutes in the passing run, which shared the machine with two other simulations for part of the time; four fifths of it is the 18 proofs. The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 

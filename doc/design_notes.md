@@ -31,6 +31,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **vgdc bench resolving sub-picoampere currents.** The first vgdc deck searched a common and a differential VG level on the probe currents. The differential current is the mismatch of the gate currents, a fraction of a picoampere, below the solver's 1 pA current tolerance, so the differential search wandered and left OA split by up to 0.74 V. A tighter abstol (1e-14 or 1e-16) made the operating point fail. The deck now searches the common level only, keeps VGP - VGN following OAP - OAN, and prints the differential probe current.
 - **Loop bench with the demodulator holding.** At slow_cold the loop bench's operating point with the demodulator holding failed (gmin and source stepping, then a transient fallback), so pm and cmfb_pm had no figure there. The held OUT has no DC path in that state. A 1 GH inductor from each OUT to its own output gives it the level that tracking leaves and is open at the loop's frequencies: slow_cold then reads 89.4 and 82.2 deg (`signoff sim signoff/altzin.toml loop`).
 - **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
+- **Charge moved while OA clips.** Once fast_hot mismatch sample 2 ran to the end (see "The first step of an edge after a long step"), its second calibration ended at code 5 instead of 6 or 7, with an offset of 1580 uV against 1500 and a held-output error of 0.34% (scratch run of the sign-off deck, extracted core). After DONE, OUT alternated between two levels 70 to 80 mV apart from one chop phase to the next: OA carried a steady differential of about -40 mV, which the demodulator turns into a ripple at the chop rate, and the comparator, which decides in one phase, read it as 1.2 mV of input. The first calibration of the same run shows no such step. A run saving OA and VG showed where it came from: in the settle phases and the first trials OA clips at 0.84 to 1.05 V, the OTA no longer holds its virtual ground, and VGP - VGN moves to -4.7 to +6.3 mV from phase to phase instead of its 0.24 mV. The gate currents into VG are exponential in VG: the sinks carry about 41 pA a side at fast_hot (operating point of the vgdc deck, sample 2), so a few millivolts change them by picoamperes, and over the 300 us of clipping that moves some femtocoulombs onto C_FB, where it stays. Attempts:
+  - Sinks of 6/6 um and of 9/9 um in place of 3/3 um (four and nine times the area), on the reasoning that the sinks' gate-current mismatch (1.27 pA between the two sides in sample 2) drives the step: offset 1587 and 1589 uV, code 5 both times, the ripple 69 and 66 mV, and the gain down to 31.50 and 31.41 from the extra gate capacitance on VG. The mismatch of the sinks is not the cause; withdrawn.
+  - A re-centring reset, the fallback that the design review names for this (R10): after the bit-5 decision the logic holds the reset for one phase with the chopper and DAC parked, which clears the charge on C_FB, and the search goes on with bit 4 after the usual two settle phases. By then the residue is within the DAC's 32 lowest codes, so OA no longer clips. Calibration takes three phases longer (1.84 ms). fast_hot sample 2 then ends at codes 120 and 6 with 868 uV, and the worst fast_hot offset falls from 1050 to 874 uV (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). Kept.
 
 ## Noise
 
@@ -82,14 +85,15 @@ With the grid above, the typical proof finished but the +40 mV search ended at c
 
 The cause was the proof's `xtrtol=7`. It had raised the truncation tolerance from 1 (which ngspice sets when XSPICE devices are present) to its default of 7, which had cut the proof's run time by about a quarter. With the tolerance at 1 the first step after that breakpoint is 0.02 ns, and the run passes the edge with the latch nodes moving less than 0.3 mV. A run with the step capped at 50 ns also passed, at 2.6 times the time points. The proof now keeps the tolerance at 1. The instrumented model was not run on this case; the likely mechanism is the one above, Newton's method on a regenerative chain with no voltage limiting, which here converged to the chain's other stable state instead of to NaN.
 
-### Still stopping
+### The first step of an edge after a long step
 
-Two runs still stop with a time step too small, each at a breakpoint of the bench clock:
+Two runs still stopped with a time step too small after the grid above, each at a breakpoint of the bench clock: fast_hot mismatch sample 2 at 1.480 ms, at the first corner of a rising CLK edge (`signoff sim signoff/altzin.toml proof --samples 5`), and the crossed corner ff, 1.32 V, -10 C at 3.130 ms, 50 ns after a rising edge (`make robust`).
 
-- fast_hot mismatch sample 2 stops at 1.480 ms, at the first corner of the rising CLK edge that follows the end of the first search (`signoff sim signoff/altzin.toml proof --samples 5`). It was one of the six samples that stopped before the fix, then at another time.
-- The crossed corner ff, 1.32 V, -10 C stops at 3.130 ms, at the flat point 50 ns after a rising edge, in the second calibration (`make robust`). A diagnosis run of the same deck that saved every node and so capped the step at 20 ns stopped instead at 2.105 ms, with the solver naming the bias's RDY detector node.
-
-The other 17 locked proofs, the other four crossed corners and the +-38.2 mV case finish. These two failures are not diagnosed; the gain and offset rows and the crossed case stay on the pending list.
+- **Where.** The fast_hot sample 2 deck, rerun saving every node, stopped at the same time point (1.48037 ms, steps of 6.25e-19 s). The step into the edge's first corner was 0.35 us long after a run of 0.5 us steps, and across it the largest node change in the whole circuit was 9 uV, on VG. Nothing was switching: the comparator stood reset and CLK had not yet moved. Every retry from that corner failed, down to the smallest step, as when a Newton iterate of a PSP device has gone to NaN (above).
+- **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. The steps before 1.4797 ms are the same in all four runs, so the difference lies in how the run enters the edge: after a long quiet step the first short step fails.
+- **Fix.** The bench clock now has two flat points before each edge, 100 and 20 ns ahead (`scripts/bench_clock.py`), so no edge starts right after a step of half a microsecond. With it the whole proofs of fast_hot sample 2 and of ff 1.32 V -10 C run to the end (scratch runs of the sign-off decks, extracted core), and the typical proof's figures stay put: gain 31.8655 against 31.8628, offsets 635.3 and 74.7 uV against 634.7 and 73.6.
+- The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
+- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end, but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator decides. That is the kind of step that the flat points after each rising edge are there to keep short. It is not diagnosed and stays on the pending list (`proof_38mv`).
 
 ## Run time of the proof
 
@@ -98,7 +102,9 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **Points.** A proof takes 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
 - **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
 - **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
-- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the end of the second search. Withdrawn.
+- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the first corner of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
+- **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs six stopped with a time step too small, five during the supply ramp (2 to 4 us) and one at the first EN edge (41.3 us). With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
+- **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
 Each bench's cost in the sign-off run of a clean clone (`bash .ci/run`, eight runs at a time on eight cores), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
