@@ -93,7 +93,7 @@ Two runs still stopped with a time step too small after the grid above, each at 
 - **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. The steps before 1.4797 ms are the same in all four runs, so the difference lies in how the run enters the edge: after a long quiet step the first short step fails.
 - **Fix.** The bench clock now has two flat points before each edge, 100 and 20 ns ahead (`scripts/bench_clock.py`), so no edge starts right after a step of half a microsecond. With it the whole proofs of fast_hot sample 2 and of ff 1.32 V -10 C run to the end (scratch runs of the sign-off decks, extracted core), and the typical proof's figures stay put: gain 31.8655 against 31.8628, offsets 635.3 and 74.7 uV against 634.7 and 73.6.
 - The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
-- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; its settle_diff_mv column was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator decides. That is the kind of step that the flat points after each rising edge are there to keep short. It is not diagnosed and stays on the pending list (`proof_38mv`).
+- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator decides. That is the kind of step that the flat points after each rising edge are there to keep short. It is not diagnosed and stays on the pending list (`proof_38mv`).
 
 ## Run time of the proof
 
