@@ -99,7 +99,7 @@ Two runs still stopped with a time step too small after the grid above, each at 
 
 The locked gain and offset rows run the proof at three corners with five mismatch samples each, plus the nominal runs: 18 proofs a sign-off.
 
-- **Points.** A proof takes 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
+- **Points.** A proof of the earlier 4.74 ms took 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine, and 68,354 at typical with the flat points before each edge. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
 - **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
 - **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
 - **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the first corner of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
@@ -107,22 +107,22 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
-Each bench's cost in the sign-off run of a clean clone (`bash .ci/run`, eight runs at a time on eight cores), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
+Each bench's cost in the sign-off run of a clean clone of the commit with the re-centring reset (`bash .ci/run`, eight runs at a time on eight cores, one crossed-corner proof sharing the machine for the first quarter hour), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| proof | 18 | 315 | 20.2 |
-| comp | 20 | 28 | 1.6 |
-| zin | 3 | 24 | 8.1 |
-| polarity | 3 | 12.5 | 4.3 |
-| clkgen | 3 | 5.1 | 1.8 |
-| startup | 6 | 4.3 | 1.0 |
-| loop | 3 | 2.5 | 0.9 |
-| noise | 3 | 1.2 | 0.6 |
-| vgdc | 5 (typical only in that run; the row now runs all three corners) | 1.2 | 0.3 |
+| proof | 18 | 358.9 | 21.6 |
+| comp | 20 | 29.4 | 1.7 |
+| zin | 3 | 23.1 | 7.8 |
+| polarity | 3 | 10.5 | 3.6 |
+| clkgen | 3 | 4.4 | 1.5 |
+| startup | 6 | 4.2 | 0.9 |
+| vgdc | 15 | 3.8 | 0.4 |
+| loop | 3 | 2.2 | 0.8 |
+| noise | 3 | 1.0 | 0.5 |
 | vgbias, logic | 1 each | under 0.1 | under 0.1 |
 
-The proof is four fifths of the total, and the whole run took 54 minutes after the installs, against 45 aimed for. That run failed on one comparator sample (above); the passing run after the mend took 65 minutes, with two crossed-corner simulations sharing the machine for part of it. Three waves of eight proofs set that time, so a shorter proof is what would cut it.
+The whole run took 59 minutes after the installs (3552 s), against 45 aimed for; the previous design's passing runs took 52 and 65 minutes. The proof is four fifths of the CPU time, and three waves of proofs set the run time. The re-centring reset lengthened each proof from 4.74 to 5.34 ms of simulated time, and every tolerance that would have cut the points brought new stops (above), so the time stays above the aim.
 
 ## Crossed corners
 
