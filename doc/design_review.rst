@@ -171,8 +171,10 @@ other cells from their netlists.
        tolerance stays at 1, which also stopped a latch from changing state in
        one step.
      - ``proof`` at the three corners with five samples each, 18 of 18 runs
-       finished (``signoff sim``, extracted); ``make robust``: the crossed
-       corners and the +-38.2 mV case (results in robust/)
+       finished (``signoff sim`` and the sign-off run of a clean clone,
+       extracted); ``make robust``: the five crossed corners finish, the
+       +-38.2 mV case stops at 4.280 ms as the comparator decides (results in
+       robust/; pending list, ``proof_38mv``)
    * - B2
      - The noise row printed a white floor fitted under a flicker slope, while
        the density at 5 kHz, where chopping returns it, was 167 to 186
