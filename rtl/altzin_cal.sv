@@ -76,9 +76,10 @@ module altzin_cal (
             // RE-CENTRING RESET
             // The settle phases and the trials of bits 6 and 5 clip OA, and
             // while it is clipped VG leaves its virtual ground and the gate
-            // currents move charge onto C_FB. One phase of reset with the
-            // chopper and DAC parked clears that charge; the search goes on
-            // with bit 4 after the usual two settle phases.
+            // currents move charge onto C_FB. One phase in the reset step,
+            // with the chopper and DAC parked, clears that charge; as at
+            // enable, reset ends halfway into the first of the two settle
+            // phases, and the search goes on with bit 4.
             step       <= RESET;
             count      <= 2'd3;
             reset_hold <= 1'b1;
