@@ -33,7 +33,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
 - **Charge moved while OA clips.** Once fast_hot mismatch sample 2 ran to the end (see "The first step of an edge after a long step"), its second calibration ended at code 5 instead of 6 or 7, with an offset of 1580 uV against 1500 and a held-output error of 0.34% (scratch run of the sign-off deck, extracted core). After DONE, OUT alternated between two levels 70 to 80 mV apart from one chop phase to the next: OA carried a steady differential of about -40 mV, which the demodulator turns into a ripple at the chop rate, and the comparator, which decides in one phase, read it as 1.2 mV of input. The first calibration of the same run shows no such step. A run saving OA and VG showed where it came from: in the settle phases and the first trials OA clips at 0.84 to 1.05 V, the OTA no longer holds its virtual ground, and VGP - VGN moves to -4.7 to +6.3 mV from phase to phase instead of its 0.24 mV. The gate currents into VG are exponential in VG: the sinks carry about 41 pA a side at fast_hot (operating point of the vgdc deck, sample 2), so a few millivolts change them by picoamperes, and over the 300 us of clipping that moves some femtocoulombs onto C_FB, where it stays. Attempts:
   - Sinks of 6/6 um and of 9/9 um in place of 3/3 um (four and nine times the area), on the reasoning that the sinks' gate-current mismatch (1.27 pA between the two sides in sample 2) drives the step: offset 1587 and 1589 uV, code 5 both times, the ripple 69 and 66 mV, and the gain down to 31.50 and 31.41 from the extra gate capacitance on VG. The mismatch of the sinks is not the cause; withdrawn.
-  - A re-centring reset, the fallback that the design review names for this (R10): after the bit-5 decision the logic holds the reset for one phase with the chopper and DAC parked, which clears the charge on C_FB, and the search goes on with bit 4 after the usual two settle phases. By then the residue is within the DAC's 32 lowest codes, so OA no longer clips. Calibration takes three phases longer (1.84 ms). fast_hot sample 2 then ends at codes 120 and 6 with 868 uV, and the worst fast_hot offset falls from 1050 to 874 uV (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). Kept.
+  - A re-centring reset, the fallback that the design review names for this (R10): after the bit-5 decision the logic returns to its reset step for one phase with the chopper and DAC parked, which clears the charge on C_FB; as at enable, reset ends halfway into the first of two settle phases, and the search goes on with bit 4. By then the residue is within the DAC's 32 lowest codes, so OA no longer clips. Calibration takes three phases longer (1.84 ms). fast_hot sample 2 then ends at codes 120 and 6 with 868 uV, and the worst fast_hot offset falls from 1050 to 874 uV (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). Kept.
 
 ## Noise
 
@@ -90,7 +90,7 @@ The cause was the proof's `xtrtol=7`. It had raised the truncation tolerance fro
 Two runs still stopped with a time step too small after the grid above, each at a breakpoint of the bench clock: fast_hot mismatch sample 2 at 1.480 ms, at the first corner of a rising CLK edge (`signoff sim signoff/altzin.toml proof --samples 5`), and the crossed corner ff, 1.32 V, -10 C at 3.130 ms, 50 ns after a rising edge (`make robust`).
 
 - **Where.** The fast_hot sample 2 deck, rerun saving every node, stopped at the same time point (1.48037 ms, steps of 6.25e-19 s). The step into the edge's first corner was 0.35 us long after a run of 0.5 us steps, and across it the largest node change in the whole circuit was 9 uV, on VG. Nothing was switching: the comparator stood reset and CLK had not yet moved. Every retry from that corner failed, down to the smallest step, as when a Newton iterate of a PSP device has gone to NaN (above).
-- **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. The steps before 1.4797 ms are the same in all four runs, so the difference lies in how the run enters the edge: after a long quiet step the first short step fails.
+- **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. A breakpoint changes no step that ends before it, and the run with no added corners took the same 20,865 points to the same stop, so the runs differ only from the first added corner on: after a long quiet step, the first short step of an edge fails.
 - **Fix.** The bench clock now has two flat points before each edge, 100 and 20 ns ahead (`scripts/bench_clock.py`), so no edge starts right after a step of half a microsecond. With it the whole proofs of fast_hot sample 2 and of ff 1.32 V -10 C run to the end (scratch runs of the sign-off decks, extracted core), and the typical proof's figures stay put: gain 31.8655 against 31.8628, offsets 635.3 and 74.7 uV against 634.7 and 73.6.
 - The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
 - **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator decides. That is the kind of step that the flat points after each rising edge are there to keep short. It is not diagnosed and stays on the pending list (`proof_38mv`).
