@@ -222,7 +222,7 @@ other cells from their netlists.
      - The comparator stands still outside the search, and the bench clock's
        breakpoints were thinned to the sparsest grid that passed the stand-in
        runs. Looser tolerances were tried and withdrawn: chgtol 1e-13 cut the
-       points by 28% but six of 18 proofs stopped, and reltol 1e-3 cut them by
+       points by 28% but six of the first 13 proofs stopped, and reltol 1e-3 cut them by
        a third but fast_hot stopped (design notes). The re-centring reset of R10
        adds 0.6 ms to each proof. Each bench's CPU time is in the design notes.
      - Sign-off run of a clean clone: 59 minutes, 359 of its 438 CPU minutes

@@ -15,7 +15,7 @@ The chop rate is 5 kHz: a phase is two CLK periods. The demodulator tracks in th
 
 ## Results
 
-The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026-12-20 at the three locked corners, typical / slow_cold / fast_hot, without mismatch unless stated. The core (chopper, C_IN, C_FB, C_PFL, input pair) is simulated as extracted from its layout, every other cell from its netlist. The limits are the specification's locked rows, or the project's own where marked.
+The figures below come from `signoff sim signoff/altzin.toml BENCH` runs on 2026-12-20 at the three locked corners (the proof's and the impedance's from the runs with the re-centring reset; the sign-off run of a clean clone of that commit printed the same proof figures and the impedance figures shown), typical / slow_cold / fast_hot, without mismatch unless stated. The core (chopper, C_IN, C_FB, C_PFL, input pair) is simulated as extracted from its layout, every other cell from its netlist. The limits are the specification's locked rows, or the project's own where marked.
 
 | Figure | typical / slow_cold / fast_hot | Bench | Limit |
 |---|---|---|---|

@@ -31,7 +31,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **vgdc bench resolving sub-picoampere currents.** The first vgdc deck searched a common and a differential VG level on the probe currents. The differential current is the mismatch of the gate currents, a fraction of a picoampere, below the solver's 1 pA current tolerance, so the differential search wandered and left OA split by up to 0.74 V. A tighter abstol (1e-14 or 1e-16) made the operating point fail. The deck now searches the common level only, keeps VGP - VGN following OAP - OAN, and prints the differential probe current.
 - **Loop bench with the demodulator holding.** At slow_cold the loop bench's operating point with the demodulator holding failed (gmin and source stepping, then a transient fallback), so pm and cmfb_pm had no figure there. The held OUT has no DC path in that state. A 1 GH inductor from each OUT to its own output gives it the level that tracking leaves and is open at the loop's frequencies: slow_cold then reads 89.4 and 82.2 deg (`signoff sim signoff/altzin.toml loop`).
 - **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
-- **Charge moved while OA clips.** Once fast_hot mismatch sample 2 ran to the end (see "The first step of an edge after a long step"), its second calibration ended at code 5 instead of 6 or 7, with an offset of 1580 uV against 1500 and a held-output error of 0.34% (scratch run of the sign-off deck, extracted core). After DONE, OUT alternated between two levels 70 to 80 mV apart from one chop phase to the next: OA carried a steady differential of about -40 mV, which the demodulator turns into a ripple at the chop rate, and the comparator, which decides in one phase, read it as 1.2 mV of input. The first calibration of the same run shows no such step. A run saving OA and VG showed where it came from: in the settle phases and the first trials OA clips at 0.84 to 1.05 V, the OTA no longer holds its virtual ground, and VGP - VGN moves to -4.7 to +6.3 mV from phase to phase instead of its 0.24 mV. The gate currents into VG are exponential in VG: the sinks carry about 41 pA a side at fast_hot (operating point of the vgdc deck, sample 2), so a few millivolts change them by picoamperes, and over the 300 us of clipping that moves some femtocoulombs onto C_FB, where it stays. Attempts:
+- **Charge moved while OA clips.** Once fast_hot mismatch sample 2 ran to the end (see "The first step of an edge after a long step"), its second calibration ended at code 5 instead of 6 or 7, with an offset of 1580 uV against 1500 and a held-output error of 0.34% (scratch run of the sign-off deck, extracted core). After DONE, OUT alternated between two levels 70 to 80 mV apart from one chop phase to the next: OA carried a steady differential of about -40 mV, which the demodulator turns into a ripple at the chop rate, and the comparator, which decides in one phase, read it as 1.2 mV of input. The first calibration of the same run shows no such step. A run saving OA and VG showed where it came from: in the settle phases and the first trials OA clips at 0.84 to 1.05 V, the OTA no longer holds its virtual ground, and VGP - VGN moves to -4.7 to +6.3 mV from phase to phase instead of its 0.24 mV. The gate currents into VG are exponential in VG: the sinks carry about 41 pA a side at fast_hot (scratch operating point of the vgdc deck, sample 2), so a few millivolts change them by picoamperes, and over the 300 us of clipping that moves some femtocoulombs onto C_FB, where it stays. Attempts:
   - Sinks of 6/6 um and of 9/9 um in place of 3/3 um (four and nine times the area), on the reasoning that the sinks' gate-current mismatch (1.27 pA between the two sides in sample 2) drives the step: offset 1587 and 1589 uV, code 5 both times, the ripple 69 and 66 mV, and the gain down to 31.50 and 31.41 from the extra gate capacitance on VG. The mismatch of the sinks is not the cause; withdrawn.
   - A re-centring reset, the fallback that the design review names for this (R10): after the bit-5 decision the logic returns to its reset step for one phase with the chopper and DAC parked, which clears the charge on C_FB; as at enable, reset ends halfway into the first of two settle phases, and the search goes on with bit 4. By then the residue is within the DAC's 32 lowest codes, so OA no longer clips. Calibration takes three phases longer (1.84 ms). fast_hot sample 2 then ends at codes 120 and 6 with 868 uV, and the worst fast_hot offset falls from 1050 to 874 uV (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). Kept.
 
@@ -102,8 +102,8 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **Points.** A proof of the earlier 4.74 ms took 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine, and 68,354 at typical with the flat points before each edge. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
 - **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
 - **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
-- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.83 ms, at the first corner of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
-- **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs six stopped with a time step too small, five during the supply ramp (2 to 4 us) and one at the first EN edge (41.3 us). With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
+- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.8304 ms (as printed), at or within 30 ns of the start of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
+- **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs, stopped by hand once it was clear, six of the 13 runs that had ended stopped with a time step too small, five during the supply ramp (1.99 to 3.86 us) and one 1.3 us after the first EN edge (41.3 us); the other five were not run to their end. With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
 - **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
