@@ -38,7 +38,10 @@ other cells from their netlists.
      - Track-and-hold demodulator, tracking in the second half of each phase;
        comparator at 75 us.
      - ``proof``: ``held_error_pct`` (project row); ``loop`` with the
-       demodulator tracking and holding
+       demodulator tracking and holding. Met at 0.098% at slow_cold, but the
+       figure moves between 0.080% and 0.104% with the circuit's state (the
+       step of OUT as the demodulator goes to hold; design notes), so its
+       margin there is not dependable
    * - R3
      - A DAC that adds while DEC = 1 keeps the bit runs the search to code 127
        or 0.
@@ -173,8 +176,10 @@ other cells from their netlists.
      - ``proof`` at the three corners with five samples each, 18 of 18 runs
        finished (``signoff sim`` and the sign-off run of a clean clone,
        extracted); ``make robust``: the five crossed corners finish, the
-       +-38.2 mV case stops at 4.280 ms as the comparator decides (results in
-       robust/; pending list, ``proof_38mv``)
+       +-38.2 mV case stops at 4.280 ms as the comparator's delayed clock
+       resets it (results in robust/; pending list, ``proof_38mv``). A
+       comparator clock timed by the logic let that case finish, but moved the
+       slow_cold held-output error past 0.1%, and was not kept (design notes)
    * - B2
      - The noise row printed a white floor fitted under a flicker slope, while
        the density at 5 kHz, where chopping returns it, was 167 to 186
@@ -222,9 +227,15 @@ other cells from their netlists.
      - The comparator stands still outside the search, and the bench clock's
        breakpoints were thinned to the sparsest grid that passed the stand-in
        runs. Looser tolerances were tried and withdrawn: chgtol 1e-13 cut the
-       points by 28% but six of the first 13 proofs stopped, and reltol 1e-3 cut them by
-       a third but fast_hot stopped (design notes). The re-centring reset of R10
-       adds 0.6 ms to each proof. Each bench's CPU time is in the design notes.
+       points by 28% but six of the first 13 proofs stopped, and reltol 1e-3
+       cut them by a third but fast_hot stopped (design notes). With the
+       power-up and EN stops mended in the bench, chgtol 1e-13 halved the CPU
+       time, but proofs stopped where the comparator's clock turns: five of
+       11, and with the comparator clock timed by the logic two before any had
+       finished. A record with the +-10 mV steps after one calibration only,
+       0.6 ms shorter, was withdrawn because it would have dropped the worse
+       held-output measurement. The re-centring reset of R10 adds 0.6 ms to
+       each proof. Each bench's CPU time is in the design notes.
      - Sign-off run of a clean clone: 59 minutes, 359 of its 438 CPU minutes
        in the 18 proofs (CPU table in the design notes); still above the 45
        minutes aimed for

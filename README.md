@@ -50,7 +50,7 @@ The noise figure is the .noise density of the unchopped CCIA at the chop frequen
 
 With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --samples 5`), all 15 runs finish, with codes 119 or 120 and 6 or 7; the gain lies from 31.543 to 31.895, and the offset is at most 874 uV (fast_hot sample 3). The vgdc operating point with five samples a corner (`signoff sim signoff/altzin.toml vgdc --samples 5`) keeps the pair and tail in saturation by at least 89.5 mV (slow_cold sample 4). In the proof's samples the chopper's ripple shows: the two settle phases before bit 4 differ at OUT by up to 8.4 mV, and the whole-period OUT differs from the held value by up to 0.47% (fast_hot sample 1), which the project row judges without mismatch only.
 
-Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 412 Mohm at fast_hot against 1 Gohm, gain 31.562 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`) the proof finishes at every crossing, but the +-38.2 mV case at typical stops with a time step too small at 4.28 ms, as the comparator decides in the second search. signoff/pending lists every row that is not met or not built yet, with its reason.
+Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 412 Mohm at fast_hot against 1 Gohm, gain 31.562 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`) the proof finishes at every crossing, but the +-38.2 mV case at typical stops with a time step too small at 4.28 ms, as the comparator's delayed clock resets it in the second search. signoff/pending lists every row that is not met or not built yet, with its reason.
 
 The sign-off run of a clean clone (`bash .ci/run`) took 59 minutes on eight cores after the installs, with one crossed-corner simulation sharing the machine for its first quarter hour; four fifths of the CPU time is the 18 proofs, each now 5.34 ms of simulated time for the longer calibration. That is above the 45 minutes aimed for (design notes, run time of the proof). The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 
