@@ -230,12 +230,12 @@ other cells from their netlists.
        points by 28% but six of the first 13 proofs stopped, and reltol 1e-3
        cut them by a third but fast_hot stopped (design notes). With the
        power-up and EN stops mended in the bench, chgtol 1e-13 halved the CPU
-       time, but proofs stopped where the comparator's clock turns: five of
-       11, and with the comparator clock timed by the logic two before any had
-       finished. A record with the +-10 mV steps after one calibration only,
+       time, but proofs stopped where a delay cell's slow ramp releases the
+       chopper's next phase or the comparator's reset: five of 11, and with
+       the comparator clock timed by the logic two before any had finished. A record with the +-10 mV steps after one calibration only,
        0.6 ms shorter, was withdrawn because it would have dropped the worse
        held-output measurement. The re-centring reset of R10 adds 0.6 ms to
        each proof. Each bench's CPU time is in the design notes.
-     - Sign-off run of a clean clone: 59 minutes, 359 of its 438 CPU minutes
-       in the 18 proofs (CPU table in the design notes); still above the 45
-       minutes aimed for
+     - Sign-off run of a clean clone: 65 minutes (55 to 65 over three runs of
+       the same circuit), 388 of its 475 CPU minutes in the 18 proofs (CPU
+       table in the design notes); still above the 45 minutes aimed for

@@ -52,7 +52,7 @@ With five mismatch samples a corner (`signoff sim signoff/altzin.toml proof --sa
 
 Not met: the noise row at fast_hot (134.9 nV/rtHz, the shot noise of the input pair's gate current, see doc/design_notes.md); the folded-noise estimate at every corner; the stretch rows (input impedance 412 Mohm at fast_hot against 1 Gohm, gain 31.562 at fast_hot against 31.84 to 32.16). At the crossed corners (`make robust`) the proof finishes at every crossing, but the +-38.2 mV case at typical stops with a time step too small at 4.28 ms, as the comparator's delayed clock resets it in the second search. signoff/pending lists every row that is not met or not built yet, with its reason.
 
-The sign-off run of a clean clone (`bash .ci/run`) took 59 minutes on eight cores after the installs, with one crossed-corner simulation sharing the machine for its first quarter hour; four fifths of the CPU time is the 18 proofs, each now 5.34 ms of simulated time for the longer calibration. That is above the 45 minutes aimed for (design notes, run time of the proof). The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
+The last sign-off run of a clean clone (`bash .ci/run`, commit 60be29f) took 65 minutes on eight cores after the installs, and earlier runs of the same circuit 59 and 55; four fifths of the CPU time is the 18 proofs, each now 5.34 ms of simulated time for the longer calibration. That is above the 45 minutes aimed for (design notes, run time of the proof). The core layout: 21,842 um2, DRC-clean and LVS-matched (`signoff run signoff/altzin_core.toml`), plotted in doc/altzin_core_layout.png.
 
 ## Running it
 

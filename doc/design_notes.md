@@ -97,41 +97,43 @@ Two runs still stopped with a time step too small after the grid above, each at 
 
 ### A comparator clock from edges the bench marks (tried, not kept)
 
-- **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge in a search, where the comparator's clock falls and resets it: the +-38.2 mV case at 4.280 ms, and five of the 11 runs that ended in a trial with a looser charge tolerance (run time of the proof, below). Typical sample 1 of that trial, rerun saving every node, shows the step. The comparator's clock is NAND3(TRK, CLK delayed, compare enable), and the delay is two RC cells whose slow ramp an inverter squares. ngspice grew its step to 2 ns on that ramp, which carries no breakpoint; in one step the inverter's output went from 0.05 to 0.28 V, and the next step, in which the NAND3 turned CKC over and the StrongARM reset, failed down to the smallest step.
-- **The change tried.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
+- **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramps slowly through the threshold of the gate after it, on no breakpoint: at a chop edge the non-overlap delay that turns the chopper's next phase on, and at a mid-phase edge in a search the comparator clock's two delay cells, whose output resets the comparator through NAND3(TRK, CLK delayed, compare enable). The +-38.2 mV case at 4.280 ms is of the second kind. In a trial with a looser charge tolerance (run time of the proof, below) five of 11 runs stopped this way, three at chop edges and two at mid-phase edges. Typical sample 1 of that trial (a chop edge at 0.780 ms), rerun saving every node, shows the step: ngspice grew its step to 2 ns while the non-overlap delay's output and the comparator clock's delay both ramped, the inverter after the latter went from 0.05 to 0.28 V in one step, and the next step failed down to the smallest step.
+- **The change tried, for the mid-phase stops.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
 - **What it did.** The typical proof took 72,522 time points against 96,558 (the delay cells switched at every CLK edge), with gain 31.8639 against 31.8655, offsets 634.0 and 75.5 uV as before and codes 119 and 7. The +-38.2 mV case ran to the end (codes 117 and 9, offset 457.2 uV). Of the six runs of the 18 that ended before the trial was stopped (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core: the three nominal corners and typical samples 1 to 3) none stopped, but the slow_cold held-output error read 0.1042% against the project's 0.1%.
-- **Why it was not kept.** The held-output error at slow_cold is the step of OUT as the demodulator goes to hold at a chop edge: 0.17 to 0.34 mV at the +10 mV level of 320 mV in that run, which stands for the half phase of hold and so sets the whole-period average apart from the held value. It moves from run to run with the state of the circuit: in the landed design it reads 0.0802% after the +40 mV calibration and 0.0977% after the -40 mV one; with this change, 0.1042% and 0.0834%; with the second calibration 0.6 ms earlier (run time of the proof, below), 0.1028% after it. The row at slow_cold therefore has no dependable margin, and a change elsewhere can move it across the limit. A run saving every node across one chop edge at slow_cold (2.2804 ms, with the change) shows the step: TRK and PH1 fall within the same nanosecond, 31 to 35 ns after CLK starts to rise, both from logic outputs switched on the same edge; OA moves by 3 mV as the chopper opens, and OUT steps by -0.31 mV as the track switches open. Holding before the chopper turns, and track switches whose charge does not follow the signal, are to be mended first; the comparator's clock can then follow. The change is not in the design, and the +-38.2 mV case stays on the pending list.
+- **Why it was not kept.** The held-output error at slow_cold is the step of OUT as the demodulator goes to hold at a chop edge: 0.17 to 0.34 mV at the +10 mV level of 320 mV in that run, which stands for the half phase of hold and so sets the whole-period average apart from the held value. It moves from run to run with the state of the circuit: in the landed design it reads 0.0802% after the +40 mV calibration and 0.0977% after the -40 mV one; with this change, 0.1042% and 0.0834%; with the second calibration 0.6 ms earlier (run time of the proof, below), 0.1028% after it. The row at slow_cold therefore has no dependable margin, and a change elsewhere can move it across the limit. A run saving every node across one chop edge at slow_cold (2.2804 ms, with the change) shows the step: TRK and PH1 fall within the same nanosecond, 31 to 35 ns after CLK starts to rise, both from logic outputs switched on the same edge; OA moves by 3 mV as the chopper opens, and OUT steps by -0.31 mV as the track switches open. Holding before the chopper turns, and track switches whose charge does not follow the signal, are to be mended first; the comparator's clock can then follow. The change is not in the design, and the +-38.2 mV case stays on the pending list. The stops at chop edges would call for the same treatment of the non-overlap delays.
 
 ## Run time of the proof
 
 The locked gain and offset rows run the proof at three corners with five mismatch samples each, plus the nominal runs: 18 proofs a sign-off.
 
 - **Points.** A proof of the earlier 4.74 ms took 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine, and 68,354 at typical with the flat points before each edge. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
+- **Points of the present proof.** A typical proof of 5.34 ms takes 96,558 time points, 76,779 of them accepted (`rusage` in a scratch copy of the deck, extracted core), and 90% of its CPU time is device evaluation, about three Newton iterations a point. In a run saved over the first 900 us, 12% of the accepted points lie in the 20 ns of a rising CLK edge, 36% in the 180 ns after it, 21% in the 20 ns of a falling edge (where the gates that CLK drives through their threshold take steps of about 30 ps) and 7% in the 80 ns after it. In a CLK period with nothing else to do, about a quarter of the points went to the comparator clock's two RC delay cells and the inverter on their slow ramp, which switched at every edge (see "A comparator clock from edges the bench marks").
+- **Maximum step 2 us.** The proof's steps are held to 0.5 us (tran's step). With 2 us the typical proof took 90,095 points against 96,558, and the held-output error moved from 0.028% to 0.037%; too little gain for a new draw of the 18 runs' steps. Not kept.
 - **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
 - **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
 - **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.8304 ms (as printed), at or within 30 ns of the start of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
 - **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs, stopped by hand once it was clear, six of the 13 runs that had ended stopped with a time step too small, five during the supply ramp (1.99 to 3.86 us) and one 1.3 us after the first EN edge (41.3 us); the other five were not run to their end. With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
-- **chgtol 1e-13 with the power-up and EN stops mended in the bench.** Runs of the 18 sign-off decks cut to 70 us showed where the stops above came from: with one supply segment five stopped between 1.99 and 3.86 us; with the 10 us supply ramp written in 0.5 us segments none did, and only slow_cold sample 4 still stopped, at 41.28 us, where the bias block's start-up loop turned on in steps of 50 ns; flat points every 50 ns for 10 us after each EN rise were added for that. The whole proofs (with the record cut as in the next item) then took about half the CPU time, 10.5 minutes at typical against about 20, but of the 11 runs that ended before the run was stopped by hand, five stopped 30 to 80 ns after a rising CLK edge in a search, as the comparator's clock reset it: typical samples 1, 2 and 5 (0.780, 1.680 and 3.330 ms), ff 1.32 V -10 C (1.630 ms) and the +-38.2 mV case (1.530 ms). The looser steps also moved a last-bit decision: the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 16 uV). With the comparator clocked from the logic (above) and the full record, fast_hot stopped 10 ns after a falling edge at 1.455 ms, where the comparator then evaluated, and typical sample 4 32 ns after a rising edge at 0.580 ms, where CMP then reset it, before any run had finished. Withdrawn both times, with the supply segments and the EN points, which served only this tolerance: the comparator's regenerative steps need the tighter charge floor wherever they fall.
+- **chgtol 1e-13 with the power-up and EN stops mended in the bench.** Runs of the 18 sign-off decks cut to 70 us showed where the stops above came from: with one supply segment five stopped between 1.99 and 3.86 us; with the 10 us supply ramp written in 0.5 us segments none did, and only slow_cold sample 4 still stopped, at 41.28 us, where the bias block's start-up loop turned on in steps of 50 ns; flat points every 50 ns for 10 us after each EN rise were added for that. The whole proofs (with the record cut as in the next item) then took about half the CPU time, 10.5 minutes at typical against about 20, but of the 11 runs that ended before the run was stopped by hand, five stopped 30 to 80 ns after a rising CLK edge, as a delay cell's slow ramp released a switching event (above): three at chop edges, where the non-overlap delay turns the chopper's next phase on (typical samples 1, 2 and 5, at 0.780, 1.680 and 3.330 ms), and two at mid-phase edges in a search, where the comparator's delayed clock resets it (ff 1.32 V -10 C at 1.630 ms, the +-38.2 mV case at 1.530 ms). The looser steps also moved a last-bit decision: the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 16 uV). With the comparator clocked from the logic (above) and the full record, fast_hot stopped 10 ns after a falling edge at 1.455 ms, where the comparator then evaluated, and typical sample 4 32 ns after a chop edge in the reset step at 0.580 ms, before any run had finished. Withdrawn both times, with the supply segments and the EN points, which served only this tolerance: the steps through these switching events need the tighter charge floor.
 - **A shorter record.** With the +-10 mV steps after the second calibration only, and the second calibration 0.6 ms earlier, the proof simulates 4.74 ms instead of 5.34. None of the nine runs that ended before the trial was stopped (the three nominal corners, typical samples 1 to 3, two crossed corners and the +-38.2 mV case) stopped, the typical figures stayed within 0.01% and 1 uV, and the +-38.2 mV case ran to the end, but the held-output error after the second calibration read 0.1028% at slow_cold against the row's 0.1%. Measuring it after the first calibration only would have dropped the worse of the two measurements (0.0977% against 0.0802% in the landed record), so the record stays whole. Withdrawn.
 - **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
-Each bench's cost in the sign-off run of a clean clone of the commit with the re-centring reset (`bash .ci/run`, eight runs at a time on eight cores, one crossed-corner proof sharing the machine for the first quarter hour), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
+Each bench's cost in the last sign-off run of a clean clone (commit 60be29f, the same circuit and benches as the commit with the re-centring reset; `bash .ci/run`, eight runs at a time on eight cores, with nothing else running), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| proof | 18 | 358.9 | 21.6 |
-| comp | 20 | 29.4 | 1.7 |
-| zin | 3 | 23.1 | 7.8 |
-| polarity | 3 | 10.5 | 3.6 |
-| clkgen | 3 | 4.4 | 1.5 |
-| startup | 6 | 4.2 | 0.9 |
-| vgdc | 15 | 3.8 | 0.4 |
-| loop | 3 | 2.2 | 0.8 |
-| noise | 3 | 1.0 | 0.5 |
+| proof | 18 | 387.8 | 22.7 |
+| comp | 20 | 34.6 | 1.9 |
+| zin | 3 | 23.4 | 8.0 |
+| polarity | 3 | 11.9 | 4.1 |
+| clkgen | 3 | 5.0 | 1.7 |
+| startup | 6 | 4.8 | 1.1 |
+| vgdc | 15 | 4.1 | 0.4 |
+| loop | 3 | 2.5 | 0.9 |
+| noise | 3 | 1.2 | 0.6 |
 | vgbias, logic | 1 each | under 0.1 | under 0.1 |
 
-The whole run took 59 minutes after the installs (3552 s), against 45 aimed for; the previous design's passing runs took 52 and 65 minutes. The proof is four fifths of the CPU time, and three waves of proofs set the run time. The re-centring reset lengthened each proof from 4.74 to 5.34 ms of simulated time, and every tolerance that would have cut the points brought new stops (above), so the time stays above the aim.
+The whole run took 65 minutes after the installs (3909 s), against 45 aimed for; the same circuit's earlier runs took 59 and 55 minutes (3552 and 3291 s), and its proofs 359 CPU minutes in the first of them, so the machine's speed moves the figure by up to a fifth. The proof is four fifths of the CPU time, and three waves of proofs set the run time. The re-centring reset lengthened each proof from 4.74 to 5.34 ms of simulated time, and every tolerance that would have cut the points brought new stops (above), so the time stays above the aim.
 
 ## Crossed corners
 
