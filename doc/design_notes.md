@@ -97,7 +97,7 @@ Two runs still stopped with a time step too small after the grid above, each at 
 
 ### A comparator clock from edges the bench marks (tried, not kept)
 
-- **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramps slowly through the threshold of the gate after it, on no breakpoint: at a chop edge the non-overlap delay that turns the chopper's next phase on, and at a mid-phase edge in a search the comparator clock's two delay cells, whose output resets the comparator through NAND3(TRK, CLK delayed, compare enable). The +-38.2 mV case at 4.280 ms is of the second kind. In a trial with a looser charge tolerance (run time of the proof, below) five of 11 runs stopped this way, three at chop edges and two at mid-phase edges. Typical sample 1 of that trial (a chop edge at 0.780 ms), rerun saving every node, shows the step: ngspice grew its step to 2 ns while the non-overlap delay's output and the comparator clock's delay both ramped, the inverter after the latter went from 0.05 to 0.28 V in one step, and the next step failed down to the smallest step.
+- **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramps slowly through the threshold of the gate after it, on no breakpoint: at a chop edge the non-overlap delay that turns the chopper's next phase on, and at a mid-phase edge in a search the comparator clock's two delay cells, whose output resets the comparator through NAND3(TRK, CLK delayed, compare enable). The +-38.2 mV case at 4.280 ms is of the second kind. In a trial with a looser charge tolerance (run time of the proof, below) five of 11 runs stopped this way, three at chop edges and two at mid-phase edges. Typical sample 1 of that trial (a chop edge at 0.780 ms), rerun saving every node, shows the step: ngspice grew its step to 2 ns while the non-overlap delay's output and the comparator clock's delay both ramped, the inverter after the latter went from 0.05 to 0.28 V in one step, and the next step failed down to the smallest step. The other stops were placed by their times alone, against the chop and mid-phase edges of the logic's sequence.
 - **The change tried, for the mid-phase stops.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
 - **What it did.** The typical proof took 72,522 time points against 96,558 (the delay cells switched at every CLK edge), with gain 31.8639 against 31.8655, offsets 634.0 and 75.5 uV as before and codes 119 and 7. The +-38.2 mV case ran to the end (codes 117 and 9, offset 457.2 uV). Of the six runs of the 18 that ended before the trial was stopped (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core: the three nominal corners and typical samples 1 to 3) none stopped, but the slow_cold held-output error read 0.1042% against the project's 0.1%.
 - **Why it was not kept.** The held-output error at slow_cold is the step of OUT as the demodulator goes to hold at a chop edge: 0.17 to 0.34 mV at the +10 mV level of 320 mV in that run, which stands for the half phase of hold and so sets the whole-period average apart from the held value. It moves from run to run with the state of the circuit: in the landed design it reads 0.0802% after the +40 mV calibration and 0.0977% after the -40 mV one; with this change, 0.1042% and 0.0834%; with the second calibration 0.6 ms earlier (run time of the proof, below), 0.1028% after it. The row at slow_cold therefore has no dependable margin, and a change elsewhere can move it across the limit. A run saving every node across one chop edge at slow_cold (2.2804 ms, with the change) shows the step: TRK and PH1 fall within the same nanosecond, 31 to 35 ns after CLK starts to rise, both from logic outputs switched on the same edge; OA moves by 3 mV as the chopper opens, and OUT steps by -0.31 mV as the track switches open. Holding before the chopper turns, and track switches whose charge does not follow the signal, are to be mended first; the comparator's clock can then follow. The change is not in the design, and the +-38.2 mV case stays on the pending list. The stops at chop edges would call for the same treatment of the non-overlap delays.
