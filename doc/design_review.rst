@@ -232,8 +232,9 @@ other cells from their netlists.
        power-up and EN stops mended in the bench, chgtol 1e-13 halved the CPU
        time, but proofs stopped where a delay cell's slow ramp releases the
        chopper's next phase or the comparator's reset: five of 11, and with
-       the comparator clock timed by the logic two before any had finished. A record with the +-10 mV steps after one calibration only,
-       0.6 ms shorter, was withdrawn because it would have dropped the worse
+       the comparator clock timed by the logic two before any had finished.
+       A record with the +-10 mV steps after one calibration only, 0.6 ms
+       shorter, was withdrawn because it would have dropped the worse
        held-output measurement. The re-centring reset of R10 adds 0.6 ms to
        each proof. Each bench's CPU time is in the design notes.
      - Sign-off run of a clean clone: 65 minutes (55 to 65 over three runs of

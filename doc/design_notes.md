@@ -93,12 +93,12 @@ Two runs still stopped with a time step too small after the grid above, each at 
 - **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. A breakpoint changes no step that ends before it, and the run with no added corners took the same 20,865 points to the same stop, so the runs differ only from the first added corner on: after a long quiet step, the first short step of an edge fails.
 - **Fix.** The bench clock now has two flat points before each edge, 100 and 20 ns ahead (`scripts/bench_clock.py`), so no edge starts right after a step of half a microsecond. With it the whole proofs of fast_hot sample 2 and of ff 1.32 V -10 C run to the end (scratch runs of the sign-off decks, extracted core), and the typical proof's figures stay put: gain 31.8655 against 31.8628, offsets 635.3 and 74.7 uV against 634.7 and 73.6.
 - The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
-- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator decides. That is the kind of step that the flat points after each rising edge are there to keep short. It is not diagnosed and stays on the pending list (`proof_38mv`).
+- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator's delayed clock resets it. That is the kind of step that the flat points after each rising edge are there to keep short. Its cause is in the next section; it stays on the pending list (`proof_38mv`).
 
 ### A comparator clock from edges the bench marks (tried, not kept)
 
 - **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramps slowly through the threshold of the gate after it, on no breakpoint: at a chop edge the non-overlap delay that turns the chopper's next phase on, and at a mid-phase edge in a search the comparator clock's two delay cells, whose output resets the comparator through NAND3(TRK, CLK delayed, compare enable). The +-38.2 mV case at 4.280 ms is of the second kind. In a trial with a looser charge tolerance (run time of the proof, below) five of 11 runs stopped this way, three at chop edges and two at mid-phase edges. Typical sample 1 of that trial (a chop edge at 0.780 ms), rerun saving every node, shows the step: ngspice grew its step to 2 ns while the non-overlap delay's output and the comparator clock's delay both ramped, the inverter after the latter went from 0.05 to 0.28 V in one step, and the next step failed down to the smallest step. The other stops were placed by their times alone, against the chop and mid-phase edges of the logic's sequence.
-- **The change tried, for the mid-phase stops.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
+- **The change tried, for the mid-phase stops.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench (`signoff sim signoff/altzin.toml clkgen`, schematic) read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
 - **What it did.** The typical proof took 72,522 time points against 96,558 (the delay cells switched at every CLK edge), with gain 31.8639 against 31.8655, offsets 634.0 and 75.5 uV as before and codes 119 and 7. The +-38.2 mV case ran to the end (codes 117 and 9, offset 457.2 uV). Of the six runs of the 18 that ended before the trial was stopped (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core: the three nominal corners and typical samples 1 to 3) none stopped, but the slow_cold held-output error read 0.1042% against the project's 0.1%.
 - **Why it was not kept.** The held-output error at slow_cold is the step of OUT as the demodulator goes to hold at a chop edge: 0.17 to 0.34 mV at the +10 mV level of 320 mV in that run, which stands for the half phase of hold and so sets the whole-period average apart from the held value. It moves from run to run with the state of the circuit: in the landed design it reads 0.0802% after the +40 mV calibration and 0.0977% after the -40 mV one; with this change, 0.1042% and 0.0834%; with the second calibration 0.6 ms earlier (run time of the proof, below), 0.1028% after it. The row at slow_cold therefore has no dependable margin, and a change elsewhere can move it across the limit. A run saving every node across one chop edge at slow_cold (2.2804 ms, with the change) shows the step: TRK and PH1 fall within the same nanosecond, 31 to 35 ns after CLK starts to rise, both from logic outputs switched on the same edge; OA moves by 3 mV as the chopper opens, and OUT steps by -0.31 mV as the track switches open. Holding before the chopper turns, and track switches whose charge does not follow the signal, are to be mended first; the comparator's clock can then follow. The change is not in the design, and the +-38.2 mV case stays on the pending list. The stops at chop edges would call for the same treatment of the non-overlap delays.
 
@@ -108,13 +108,13 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 
 - **Points.** A proof of the earlier 4.74 ms took 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine, and 68,354 at typical with the flat points before each edge. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
 - **Points of the present proof.** A typical proof of 5.34 ms takes 96,558 time points, 76,779 of them accepted (`rusage` in a scratch copy of the deck, extracted core), and 90% of its CPU time is device evaluation, about three Newton iterations a point. In a run saved over the first 900 us, 12% of the accepted points lie in the 20 ns of a rising CLK edge, 36% in the 180 ns after it, 21% in the 20 ns of a falling edge (where the gates that CLK drives through their threshold take steps of about 30 ps) and 7% in the 80 ns after it. In a CLK period with nothing else to do, about a quarter of the points went to the comparator clock's two RC delay cells and the inverter on their slow ramp, which switched at every edge (see "A comparator clock from edges the bench marks").
-- **Maximum step 2 us.** The proof's steps are held to 0.5 us (tran's step). With 2 us the typical proof took 90,095 points against 96,558, and the held-output error moved from 0.028% to 0.037%; too little gain for a new draw of the 18 runs' steps. Not kept.
+- **Maximum step 2 us.** The proof's steps are held to 0.5 us (tran's step). With 2 us (scratch copy of the deck, `signoff sim` at typical, extracted core) the typical proof took 90,095 points against 96,558, and the held-output error moved from 0.028% to 0.037%; too little gain for a new draw of the 18 runs' steps. Not kept.
 - **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
 - **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
 - **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.8304 ms (as printed), at or within 30 ns of the start of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
 - **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs, stopped by hand once it was clear, six of the 13 runs that had ended stopped with a time step too small, five during the supply ramp (1.99 to 3.86 us) and one 1.3 us after the first EN edge (41.3 us); the other five were not run to their end. With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
-- **chgtol 1e-13 with the power-up and EN stops mended in the bench.** Runs of the 18 sign-off decks cut to 70 us showed where the stops above came from: with one supply segment five stopped between 1.99 and 3.86 us; with the 10 us supply ramp written in 0.5 us segments none did, and only slow_cold sample 4 still stopped, at 41.28 us, where the bias block's start-up loop turned on in steps of 50 ns; flat points every 50 ns for 10 us after each EN rise were added for that. The whole proofs (with the record cut as in the next item) then took about half the CPU time, 10.5 minutes at typical against about 20, but of the 11 runs that ended before the run was stopped by hand, five stopped 30 to 80 ns after a rising CLK edge, as a delay cell's slow ramp released a switching event (above): three at chop edges, where the non-overlap delay turns the chopper's next phase on (typical samples 1, 2 and 5, at 0.780, 1.680 and 3.330 ms), and two at mid-phase edges in a search, where the comparator's delayed clock resets it (ff 1.32 V -10 C at 1.630 ms, the +-38.2 mV case at 1.530 ms). The looser steps also moved a last-bit decision: the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 16 uV). With the comparator clocked from the logic (above) and the full record, fast_hot stopped 10 ns after a falling edge at 1.455 ms, where the comparator then evaluated, and typical sample 4 32 ns after a chop edge in the reset step at 0.580 ms, before any run had finished. Withdrawn both times, with the supply segments and the EN points, which served only this tolerance: the steps through these switching events need the tighter charge floor.
-- **A shorter record.** With the +-10 mV steps after the second calibration only, and the second calibration 0.6 ms earlier, the proof simulates 4.74 ms instead of 5.34. None of the nine runs that ended before the trial was stopped (the three nominal corners, typical samples 1 to 3, two crossed corners and the +-38.2 mV case) stopped, the typical figures stayed within 0.01% and 1 uV, and the +-38.2 mV case ran to the end, but the held-output error after the second calibration read 0.1028% at slow_cold against the row's 0.1%. Measuring it after the first calibration only would have dropped the worse of the two measurements (0.0977% against 0.0802% in the landed record), so the record stays whole. Withdrawn.
+- **chgtol 1e-13 with the power-up and EN stops mended in the bench.** Runs of the 18 sign-off decks cut to 70 us showed where the stops above came from: with one supply segment five stopped between 1.99 and 3.86 us; with the 10 us supply ramp written in 0.5 us segments none did, and only slow_cold sample 4 still stopped, at 41.28 us, where the bias block's start-up loop turned on in steps of 50 ns; flat points every 50 ns for 10 us after each EN rise were added for that. The whole proofs (`signoff sim signoff/altzin.toml proof --samples 5` and the crossed corners of robust/crossed.toml on scratch copies of the deck, extracted core, with the record cut as in the next item) then took about half the CPU time, 10.5 minutes at typical against about 20, but of the 11 runs that ended before the run was stopped by hand, five stopped 30 to 80 ns after a rising CLK edge, as a delay cell's slow ramp released a switching event (above): three at chop edges, where the non-overlap delay turns the chopper's next phase on (typical samples 1, 2 and 5, at 0.780, 1.680 and 3.330 ms), and two at mid-phase edges in a search, where the comparator's delayed clock resets it (ff 1.32 V -10 C at 1.630 ms, the +-38.2 mV case at 1.530 ms). The looser steps also moved a last-bit decision: the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 16 uV). With the comparator clocked from the logic (above) and the full record, fast_hot stopped 10 ns after a falling edge at 1.455 ms, where the comparator then evaluated, and typical sample 4 32 ns after a chop edge in the reset step at 0.580 ms, before any run had finished. Withdrawn both times, with the supply segments and the EN points, which served only this tolerance: the steps through these switching events need the tighter charge floor.
+- **A shorter record.** With the +-10 mV steps after the second calibration only, and the second calibration 0.6 ms earlier, the proof simulates 4.74 ms instead of 5.34. In `signoff sim` runs of that scratch deck (extracted core), none of the nine runs that ended before the trial was stopped (the three nominal corners, typical samples 1 to 3, two crossed corners and the +-38.2 mV case) stopped, the typical figures stayed within 0.01% and 1 uV, and the +-38.2 mV case ran to the end, but the held-output error after the second calibration read 0.1028% at slow_cold against the row's 0.1%. Measuring it after the first calibration only would have dropped the worse of the two measurements (0.0977% against 0.0802% in the landed record), so the record stays whole. Withdrawn.
 - **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
 - **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
 
@@ -142,7 +142,7 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 - **Pseudo-resistor charge at ff 70 C 1.08 V.** The vgbias bench drove the clipped output to 0.45 + 0.7 V = 1.15 V whatever the supply, and at 1.08 V it read 0.251 fC against 0.2. Above the supply the pseudo-resistor's drain is forward-biased into its n-well, which no output can do. The bench now stops the high side at the supply: 0.188 fC there (`signoff sim robust/crossed.toml vgbias`), and the sign-off corners, whose supply is above 1.15 V at fast_hot, are unchanged.
 - **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section; the noise row is on the pending list.
 - robust/benches_crossed.txt is from a rerun of `make crossed` with both bench changes: vgbias reads 0.188 fC at ff 70 C 1.08 V, and the comparator's three samples a crossing take the bench clock.
-- Every other short bench met its rows at the crossings (that rerun): zin 372.6 Mohm at worst (ff_hot_wcs), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82.1 mV (ss_cold_bcs), the comparator's offset sigma at most 1.32 mV over 3 samples (ff_hot_wcs), DAC polarity, non-overlap (22.7 ns at least, ff_cold_high) and release order (43.9 ns at least).
+- Every other short bench met its rows at the crossings (that rerun; the core extracted from its layout, the other cells from their netlists, as in sign-off): zin 372.6 Mohm at worst (ff_hot_wcs), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82.1 mV (ss_cold_bcs), the comparator's offset sigma at most 1.32 mV over 3 samples (ff_hot_wcs), DAC polarity, non-overlap (22.7 ns at least, ff_cold_high) and release order (43.9 ns at least).
 
 ## Comparator timing
 
