@@ -19,13 +19,16 @@ vclk clks 0 pulse(0 {vdd} 50u 5n 5n 24.995u 50u)
 rclk clks clk 1k
 
 * Logic outputs follow their CLK edge by 3 ns, as through the bridges. CHOP rises at
-* 100, 300, 500 ... us, TRK is high in the second half of every phase, and RST falls
-* at the 50 us edge of the fifth phase.
+* 100, 300, 500 ... us, TRK is high in the second half of every phase and falls
+* with each CHOP edge, and RST falls at the 50 us edge of the fifth phase. From the
+* sixth phase on, CMP strobes the comparator as in a search, from the mid-phase
+* edge to the falling edge after it.
 vchop chop_d 0 pulse(0 {vdd} 100.003u 1n 1n 99.999u 200u)
 vtrk trk_d 0 pulse(0 {vdd} 150.003u 1n 1n 49.999u 100u)
 vrst rst_d 0 pwl(0 {vdd} 450.003u {vdd} 450.004u 0)
+vcmp cmp_d 0 pulse(0 {vdd} 550.003u 1n 1n 24.999u 100u)
 
-xdut vdd 0 clk en rdy vdd chop_d trk_d rst_d clko eno ph1 ph1b ph2 ph2b q1 q1b q2 q2b trk trkb ckc rst rstb park altzin_clkgen
+xdut vdd 0 clk en rdy cmp_d chop_d trk_d rst_d clko eno ph1 ph1b ph2 ph2b q1 q1b q2 q2b trk trkb ckc rst rstb park altzin_clkgen
 
 * LOADS
 * Input chopper: four transmission gates on each phase pair
@@ -74,7 +77,7 @@ vd0 low 0 0
 xdac vdd 0 vgp vgn vcalh vcall q1 park high low high low high low high altzin_dac
 
 .control
-save v(vdd) i(vdd) v(ph1) v(ph2) v(q1) v(q2) v(rst) v(park) v(ckc)
+save v(vdd) i(vdd) v(ph1) v(ph1b) v(ph2) v(ph2b) v(q1) v(q1b) v(q2) v(q2b) v(trk) v(trkb) v(rst) v(park) v(ckc)
 tran 0.1u 910u
 let vmid = v(vdd)[0]/2
 
@@ -96,6 +99,37 @@ if length(q2_fall) > 0 and length(q1_rise) > 0 and length(ph2_fall) > 0 and leng
   let gaps[3] = ph2_rise - ph1_fall
   let nonoverlap = vecmin(gaps)*1e9
   echo "nonoverlap_ns = $&nonoverlap"
+end
+
+* TRACK SWITCHES OPEN BEFORE THE CHOPPER TURNS
+* From the later of TRK falling and TRKB rising to the first switch of the
+* outgoing phase that moves, at both chop edges.
+meas tran trk_open_a when v(trk)=$&vmid fall=1 from=499.9u
+meas tran trkb_open_a when v(trkb)=$&vmid rise=1 from=499.9u
+meas tran q2_break_a when v(q2)=$&vmid fall=1 from=499.9u
+meas tran q2b_break_a when v(q2b)=$&vmid rise=1 from=499.9u
+meas tran ph2_break_a when v(ph2)=$&vmid fall=1 from=499.9u
+meas tran ph2b_break_a when v(ph2b)=$&vmid rise=1 from=499.9u
+meas tran trk_open_b when v(trk)=$&vmid fall=1 from=599.9u
+meas tran trkb_open_b when v(trkb)=$&vmid rise=1 from=599.9u
+meas tran q1_break_b when v(q1)=$&vmid fall=1 from=599.9u
+meas tran q1b_break_b when v(q1b)=$&vmid rise=1 from=599.9u
+meas tran ph1_break_b when v(ph1)=$&vmid fall=1 from=599.9u
+meas tran ph1b_break_b when v(ph1b)=$&vmid rise=1 from=599.9u
+if length(trk_open_a) > 0 and length(trkb_open_a) > 0 and length(q2_break_a) > 0 and length(q2b_break_a) > 0 and length(ph2_break_a) > 0 and length(ph2b_break_a) > 0 and length(trk_open_b) > 0 and length(trkb_open_b) > 0 and length(q1_break_b) > 0 and length(q1b_break_b) > 0 and length(ph1_break_b) > 0 and length(ph1b_break_b) > 0
+  let open_a = (trk_open_a + trkb_open_a + abs(trk_open_a - trkb_open_a))/2
+  let open_b = (trk_open_b + trkb_open_b + abs(trk_open_b - trkb_open_b))/2
+  let leads = vector(8)
+  let leads[0] = q2_break_a - open_a
+  let leads[1] = q2b_break_a - open_a
+  let leads[2] = ph2_break_a - open_a
+  let leads[3] = ph2b_break_a - open_a
+  let leads[4] = q1_break_b - open_b
+  let leads[5] = q1b_break_b - open_b
+  let leads[6] = ph1_break_b - open_b
+  let leads[7] = ph1b_break_b - open_b
+  let track_lead = vecmin(leads)*1e9
+  echo "track_lead_ns = $&track_lead"
 end
 
 * PARK AFTER RST

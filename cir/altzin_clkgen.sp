@@ -18,17 +18,6 @@ xpb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u p
 xwire m VSS cparasitic c=1f  $ wire at the stack node
 .ends altzin_clkgen_nand2
 
-.subckt altzin_clkgen_nand3 VDD VSS A B C Y
-xna Y A m1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, static enable path
-xnb m1 B m2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ minimum, static enable path
-xnc m2 C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, static enable path
-xpa Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
-xpb Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
-xpc Y C VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, static enable path
-xwire1 m1 VSS cparasitic c=1f  $ wire at the stack nodes
-xwire2 m2 VSS cparasitic c=1f
-.ends altzin_clkgen_nand3
-
 .subckt altzin_clkgen_nor2 VDD VSS A B Y
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
 xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum
@@ -37,15 +26,26 @@ xpb Y B m VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1
 xwire m VSS cparasitic c=1f  $ wire at the stack node
 .ends altzin_clkgen_nor2
 
-* Non-inverting delay that holds back only the falling edge. The long NMOS discharges
-* the MIM load in about 30 ns at fast_hot and 40 ns at slow_cold, while the rising edge
-* goes through a short PMOS in well under 1 ns.
-.subckt altzin_clkgen_delay VDD VSS A Y
-xin VDD VSS A n altzin_clkgen_inv
-xn Y n VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ long channel sets the slow fall, about 1 uA
-xp Y n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ fast rise
-xc Y VSS cap_cmim w=5u l=5u                                                              $ 38 fF sets the delay with the NMOS
-.ends altzin_clkgen_delay
+.subckt altzin_clkgen_aoi21 VDD VSS A B C Y
+xna Y A m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ series pair, twice the single NMOS
+xnb m B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpa n A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ parallel pair in series with C
+xpb n B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpc Y C n VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xwirem m VSS cparasitic c=1f  $ wire at the stack nodes
+xwiren n VSS cparasitic c=1f
+.ends altzin_clkgen_aoi21
+
+* Long-channel inverter pair for the break-before-make gap. Each stage drives
+* only the next one, so its edges stay within a few nanoseconds.
+.subckt altzin_clkgen_slow VDD VSS A Y
+xn1 m A VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp1 m A VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn2 Y m VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp2 Y m VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwire m VSS cparasitic c=1f
+.ends altzin_clkgen_slow
 
 .subckt altzin_clkgen VDD VSS CLK EN RDY CMP_D CHOP_D TRK_D RST_D CLKO ENO PH1 PH1B PH2 PH2B Q1 Q1B Q2 Q2B TRK TRKB CKC RST RSTB PARK
 
@@ -56,13 +56,26 @@ xclko VDD VSS clock_bar CLKO altzin_clkgen_inv
 xen1 VDD VSS EN RDY enb altzin_clkgen_nand2
 xen2 VDD VSS enb ENO altzin_clkgen_inv
 
+* TRACK SWITCHES
+* track_open rises two slow stages after the driven TRK has fallen, so the
+* demodulator holds before any chopper or polarity switch moves.
+xtrk1 VDD VSS TRK_D track_bar altzin_clkgen_inv
+xtrk VDD VSS track_bar TRK altzin_clkgen_drv
+xtrkb VDD VSS TRK_D TRKB altzin_clkgen_drv
+xtrks VDD VSS TRK track_late altzin_clkgen_slow
+xtrko VDD VSS track_late track_open altzin_clkgen_inv
+
 * NON-OVERLAPPING CHOP PHASES
+* While the demodulator tracks, both AOI gates see only the other phase and
+* the pair holds its state. A new CHOP level takes effect only once
+* track_open rises. Each phase waits for the other's polarity drivers to fall,
+* plus two slow stages, so both switch sets break before either makes.
 xchop1 VDD VSS CHOP_D chopb altzin_clkgen_inv
 xchop2 VDD VSS chopb chop altzin_clkgen_inv
-xnor1 VDD VSS chopb hold2 phase1 altzin_clkgen_nor2
-xnor2 VDD VSS chop hold1 phase2 altzin_clkgen_nor2
-xhold1 VDD VSS phase1 hold1 altzin_clkgen_delay
-xhold2 VDD VSS phase2 hold2 altzin_clkgen_delay
+xaoi1 VDD VSS chopb track_open hold2 phase1 altzin_clkgen_aoi21
+xaoi2 VDD VSS chop track_open hold1 phase2 altzin_clkgen_aoi21
+xhold1 VDD VSS Q1 hold1 altzin_clkgen_slow
+xhold2 VDD VSS Q2 hold2 altzin_clkgen_slow
 
 * POLARITY SWITCH PHASES
 xq1a VDD VSS phase1 phase1_bar altzin_clkgen_inv
@@ -84,33 +97,26 @@ xph2c VDD VSS chopper2_bar chopper2 altzin_clkgen_inv
 xph2b VDD VSS chopper2 PH2B altzin_clkgen_drv
 
 * RESET AND PARK
+* PARK enters reset with RST_D and leaves it only after the driven RST has
+* fallen and two slow stages have passed, so the C_FB shorts open before the
+* chopper and DAC resume.
 xrst1 VDD VSS RST_D reset_bar altzin_clkgen_inv
 xrst VDD VSS reset_bar RST altzin_clkgen_drv
 xrstb VDD VSS RST_D RSTB altzin_clkgen_drv
-xpark1 VDD VSS RST_D park1 altzin_clkgen_delay
-xpark2 VDD VSS park1 park2 altzin_clkgen_delay
-xpark3 VDD VSS park2 parkb altzin_clkgen_inv
+xrsts VDD VSS RST reset_late altzin_clkgen_slow
+xpark1 VDD VSS RST_D reset_late parkb altzin_clkgen_nor2
 xpark VDD VSS parkb PARK altzin_clkgen_drv
 xresetp VDD VSS parkb resetp altzin_clkgen_inv
 
-* TRACK AND COMPARATOR CLOCK
-* The comparator evaluates at the falling CLK edge 75 us into a phase and stays
-* evaluated through the chop edge and the hold half. It resets only at the next
-* mid-phase edge, when the demodulator tracks again: a reset during hold changes
-* the charge on its 12 um2 input gates and moved the held OUT by 8.7%.
-* CKC = NAND(TRK, CLK with its rising edge held back about 70 ns, CMP), so that
-* at a chop edge TRK has fallen before the late CLK rises, and CKC can't glitch.
-* CMP from the logic is high only in the search phases; outside them the
-* comparator stays reset and leaves the held OUT alone.
-xtrk1 VDD VSS TRK_D track_bar altzin_clkgen_inv
-xtrk VDD VSS track_bar TRK altzin_clkgen_drv
-xtrkb VDD VSS TRK_D TRKB altzin_clkgen_drv
-xclkd1 VDD VSS clock_bar clock_bar_late1 altzin_clkgen_delay
-xclkd2 VDD VSS clock_bar_late1 clock_bar_late altzin_clkgen_delay
-xclkl VDD VSS clock_bar_late clock_late altzin_clkgen_inv
+* COMPARATOR CLOCK
+* CMP from the logic is high from the mid-phase edge of a trial phase to the
+* falling CLK edge. CKC = NAND(CMP, CLK) falls as CMP rises, which resets the
+* comparator while OUT tracks, and rises on the falling CLK edge, where the
+* comparator decides. CMP is low at every chop edge, so CKC can't glitch there,
+* and outside the search the comparator stands still.
 xcmp1 VDD VSS CMP_D compare_enable_bar altzin_clkgen_inv
 xcmp2 VDD VSS compare_enable_bar compare_enable altzin_clkgen_inv
-xckc1 VDD VSS TRK clock_late compare_enable compare altzin_clkgen_nand3
+xckc1 VDD VSS compare_enable clock compare altzin_clkgen_nand2
 xckc2 VDD VSS compare compare_bar altzin_clkgen_inv
 xckc VDD VSS compare_bar CKC altzin_clkgen_drv
 

@@ -23,6 +23,16 @@ xtnn2 TN TRK OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xtpn1 MN TRKB TN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtpn2 TN TRKB OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* CHARGE INJECTION DUMMIES
+* Half-size and shorted on OUT, driven by the opposite phase, so they take back
+* the channel charge that the OUT-side track devices release as they open. The
+* charge of both devices depends on the level of OUT, so the dummies cancel its
+* signal-dependent part as well.
+xdnp OUTP TRKB OUTP VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ half of xtnp2
+xdpp OUTP TRK OUTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ half of xtpp2
+xdnn OUTN TRKB OUTN VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u  $ half of xtnn2
+xdpn OUTN TRK OUTN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ half of xtpn2
+
 * WIRE LOADS
 xwoutp OUTP VSS cparasitic c=10f
 xwoutn OUTN VSS cparasitic c=10f

@@ -22,6 +22,8 @@ module altzin_cal (
   logic       reset_hold;
   logic       recentred;      // the search's re-centring reset is done
   logic       chop_edge;
+  logic       strobe_armed;   // trial phase, from its mid-phase edge
+  logic       strobe_taken;   // the falling edge after it has passed
 
   // ENABLE SYNCHRONISER
   always_ff @(posedge clk or negedge en)
@@ -44,10 +46,11 @@ module altzin_cal (
       reset_hold <= 1'b1;
       recentred  <= 1'b0;
       done       <= 1'b0;
-      cmp        <= 1'b0;
+      strobe_armed <= 1'b0;
     end else if (chop_edge) begin
-      chop <= !chop;
-      trk  <= 1'b0;
+      chop         <= !chop;
+      trk          <= 1'b0;
+      strobe_armed <= 1'b0;
 
       case (step)
         IDLE: step <= RESET;
@@ -62,7 +65,6 @@ module altzin_cal (
           if (count == 2'd1) begin
             step  <= SEARCH;
             count <= 2'd0;
-            cmp   <= 1'b1;
           end else count <= count + 2'd1;
 
         SEARCH: begin
@@ -71,7 +73,6 @@ module altzin_cal (
           if (trial[0]) begin
             step <= FINISHED;
             done <= 1'b1;
-            cmp  <= 1'b0;
           end else if (trial[5] && !recentred) begin
             // RE-CENTRING RESET
             // The settle phases and the trials of bits 6 and 5 clip OA, and
@@ -84,7 +85,6 @@ module altzin_cal (
             count      <= 2'd3;
             reset_hold <= 1'b1;
             recentred  <= 1'b1;
-            cmp        <= 1'b0;
           end
         end
 
@@ -93,9 +93,21 @@ module altzin_cal (
         default: step <= IDLE;
       endcase
     end else begin
-      trk <= 1'b1;
+      trk          <= 1'b1;
+      strobe_armed <= (step == SEARCH);
       if (step == SETTLE && count == 2'd0) reset_hold <= 1'b0;
     end
+
+  // COMPARATOR STROBE
+  // CMP is high from the mid-phase edge of a trial phase to the falling CLK
+  // edge 25 us later, where the comparator decides. The two flops change on
+  // opposite edges, so CMP moves with one flop at a time and is low at every
+  // chop edge.
+  always_ff @(negedge clk or negedge ready)
+    if (!ready) strobe_taken <= 1'b0;
+    else        strobe_taken <= strobe_armed;
+
+  assign cmp = strobe_armed && !strobe_taken;
 
   // OUTPUTS
   // Force reset and mid-scale code while the synchroniser is low. A two-state
