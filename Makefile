@@ -50,17 +50,15 @@ signoff: build layout
 	cat $(BUILD)/signoff-core.log; \
 	exit $$status
 
-# Crossed corners and the +-38.2 mV proof, outside CI. Each writes what signoff
-# printed into robust/, failures too, for committing.
+# Whole-circuit proofs outside CI: the crossed corners, EN at eight points of a
+# CLK period, five bridge-offset pairs and a plain PULSE clock. The printout,
+# failures too, goes to robust/proof_sweep.txt for committing.
+robust: build layout
+	JOBS=$(JOBS) robust/sweep.sh
+
+# Each block's short bench at the crossed corners, outside CI
 CROSSED        := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 SHORT_BENCHES  := startup clkgen dac vgbias polarity loop noise vgdc zin
-
-robust: build layout
-	( signoff sim robust/crossed.toml proof --corner $(CROSSED) --samples 0 --out $(BUILD)/robust -j $(JOBS) > $(BUILD)/robust.txt 2>&1 || true ) & \
-	( signoff sim signoff/altzin.toml proof --corner typical --samples 0 --at voff1=0.0382 --at voff2=-0.0382 --out $(BUILD)/robust-38mv -j 1 > $(BUILD)/robust-38mv.txt 2>&1 || true ); \
-	wait
-	cp $(BUILD)/robust.txt robust/proof_crossed.txt
-	cp $(BUILD)/robust-38mv.txt robust/proof_38mv.txt
 
 crossed: build layout
 	-signoff sim robust/crossed.toml $(SHORT_BENCHES) --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed -j $(JOBS) > $(BUILD)/crossed.txt 2>&1

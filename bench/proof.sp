@@ -1,78 +1,16 @@
 altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 .include ../cir/altzin.sp
 .include clock.inc
+.include proof_run.inc
 
-* TIMING
-* EN rises twice, once for each bridge offset. After each calibration the bridge
-* EMF steps through 0, +10 mV and -10 mV, 300 us each. Each step falls 5 us
-* after a chop edge, so every level holds one whole chop period after its first
-* phase.
-.param ten1=40u tstep1=2.0853m ten2=2.7m tstep2=4.7353m dwell=300u
-.param toff1={tstep1+2*dwell}
-.param voff1=40m voff2=-40m vstep=10m
-
-* KLU. The truncation tolerance stays at 1, where ngspice puts it because of the
-* logic's XSPICE devices. At 7 the first step into a quiet clock edge after a long
-* step grew to 0.76 ns, and Newton's method moved the comparator's finished latch
-* into its other state with no input change (see the design notes).
-.option klu
-
-* SUPPLY AND PINS
-* EN and CLK come through 1 kohm onto 100 fF of pad and wire. The EN edges are
-* written in 1 ns segments, for the reason given in scripts/bench_clock.py.
-vsupply vdd_src 0 pwl(0 0 10u {vdd})
-rsupply vdd_src vdd 1
+* EN AND CLK
+* Both come through 1 kohm onto 100 fF of pad and wire. The EN edges are written
+* in 1 ns segments, for the reason given in scripts/bench_clock.py.
 ven en_src 0 pwl(0 0 {ten1} 0 {ten1+1n} {0.2*vdd} {ten1+2n} {0.4*vdd} {ten1+3n} {0.6*vdd}
 + {ten1+4n} {0.8*vdd} {ten1+5n} {vdd} {toff1} {vdd} {toff1+1n} {0.8*vdd} {toff1+2n} {0.6*vdd}
 + {toff1+3n} {0.4*vdd} {toff1+4n} {0.2*vdd} {toff1+5n} 0 {ten2} 0 {ten2+1n} {0.2*vdd}
 + {ten2+2n} {0.4*vdd} {ten2+3n} {0.6*vdd} {ten2+4n} {0.8*vdd} {ten2+5n} {vdd})
 ren en_src en 1k
 cen en 0 100f
-xclock clk bench_clock params: delay=30.37u
-
-* DAC LEVELS
-vcalh vcalh_src 0 {vcalh}
-rcalh vcalh_src vcalh 1k
-ccalh vcalh 0 10n
-vcall vcall_src 0 {vcall}
-rcall vcall_src vcall 1k
-ccall vcall 0 10n
-
-* BENCH BRIDGE
-* Balanced 500 kohm arms; the offset and the step are the EMF in series, half on
-* each side so the common mode stays at the bridge midpoint.
-vexc exc 0 {vexc}
-rtopp exc bp 500k
-rbotp bp 0 500k
-rtopn exc bn 500k
-rbotn bn 0 500k
-vemfp inp bp pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
-+ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
-+ {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
-+ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
-vemfn bn inn pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
-+ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
-+ {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
-+ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
-
-* DEVICE AND LOAD
-xdut vdd 0 en clk inp inn vcalh vcall outp outn done altzin
-coutp outp 0 2p
-coutn outn 0 2p
-
-.control
-save v(outp) v(outn) v(done) v(en) v(clk) v(inp) v(bp) v(bn) v(inn) i(vsupply) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-tran 0.5u 5.34m
-
-* Averages come from running integrals taken on the simulator's own time
-* points, so the resampling below can't alias the edges.
-let out = v(outp) - v(outn)
-let out_integral = integ(out)
-let supply_integral = integ(-i(vsupply))
-let emf = v(inp) - v(bp) + v(bn) - v(inn)
-linearize out out_integral supply_integral emf v(done) v(en) v(clk) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-set wr_singlescale
-set wr_vecnames
-wrdata proof.txt out out_integral supply_integral emf v(done) v(en) v(clk) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
-.endc
+xclock clk bench_clock params: delay={tclk}
 .end

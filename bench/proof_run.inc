@@ -1,0 +1,72 @@
+* TIMING
+* EN rises twice, once for each bridge offset. The logic leaves reset on the
+* first CLK rising edge after EN and the bias's ready flag (trdy), and DONE
+* follows that edge by 1.7 ms. After each calibration the bridge EMF steps
+* through 0, +10 mV and -10 mV, dwell each. Each step falls 5 us after a chop
+* edge, so every level holds one whole chop period after its first phase. The
+* second EN keeps the first one's place in the CLK period, 10 us on.
+.param tclk=30.37u ten1=40u trdy=8u dwell=300u
+.param tgrid1={tclk+50u*ceil((ten1+trdy-tclk)/50u)}
+.param tstep1={tgrid1+2004.93u} toff1={tstep1+2*dwell}
+.param ten2={ten1+2660u+50u*floor((tgrid1-ten1)/50u)}
+.param tgrid2={tclk+50u*ceil((ten2+trdy-tclk)/50u)}
+.param tstep2={tgrid2+2004.93u} tstop={tstep2+2*dwell+5u}
+.param voff1=40m voff2=-40m vstep=10m
+.csparam tstop={tstop}
+
+* KLU. The truncation tolerance stays at 1, where ngspice puts it because of the
+* logic's XSPICE devices. At 7 the first step into a quiet clock edge after a long
+* step grew to 0.76 ns, and Newton's method moved the comparator's finished latch
+* into its other state with no input change (see the design notes).
+.option klu
+
+* SUPPLY
+vsupply vdd_src 0 pwl(0 0 10u {vdd})
+rsupply vdd_src vdd 1
+
+* DAC LEVELS
+vcalh vcalh_src 0 {vcalh}
+rcalh vcalh_src vcalh 1k
+ccalh vcalh 0 10n
+vcall vcall_src 0 {vcall}
+rcall vcall_src vcall 1k
+ccall vcall 0 10n
+
+* BENCH BRIDGE
+* Balanced 500 kohm arms; the offset and the step are the EMF in series, half on
+* each side so the common mode stays at the bridge midpoint.
+vexc exc 0 {vexc}
+rtopp exc bp 500k
+rbotp bp 0 500k
+rtopn exc bn 500k
+rbotn bn 0 500k
+vemfp inp bp pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
++ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
++ {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
++ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
+vemfn bn inn pwl(0 {voff1/2} {tstep1} {voff1/2} {tstep1+1u} {voff1/2+vstep/2}
++ {tstep1+dwell} {voff1/2+vstep/2} {tstep1+dwell+1u} {voff1/2-vstep/2}
++ {toff1} {voff1/2-vstep/2} {toff1+1u} {voff2/2} {tstep2} {voff2/2} {tstep2+1u} {voff2/2+vstep/2}
++ {tstep2+dwell} {voff2/2+vstep/2} {tstep2+dwell+1u} {voff2/2-vstep/2})
+
+* DEVICE AND LOAD
+xdut vdd 0 en clk inp inn vcalh vcall outp outn done altzin
+coutp outp 0 2p
+coutn outn 0 2p
+
+.control
+save v(outp) v(outn) v(done) v(en) v(clk) v(inp) v(bp) v(bn) v(inn) i(vsupply) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+tran 0.5u $&tstop
+
+* Averages come from running integrals taken on the simulator's own time
+* points, so the resampling below can't alias the edges.
+let out = v(outp) - v(outn)
+let out_integral = integ(out)
+let supply_integral = integ(-i(vsupply))
+let emf = v(inp) - v(bp) + v(bn) - v(inn)
+linearize out out_integral supply_integral emf v(done) v(en) v(clk) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+set wr_singlescale
+set wr_vecnames
+wrdata proof.txt out out_integral supply_integral emf v(done) v(en) v(clk) v(xdut.d6) v(xdut.d5) v(xdut.d4) v(xdut.d3) v(xdut.d2) v(xdut.d1) v(xdut.d0)
+.endc
+.end
