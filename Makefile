@@ -11,7 +11,7 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof signoff layout robust crossed clean
+.PHONY: build setup test proof flow signoff layout robust crossed clean
 
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -37,6 +37,10 @@ $(BUILD)/altzin_core.gds: layout/altzin_core.py
 # One bench at one corner, while designing
 proof: build layout
 	signoff sim signoff/altzin.toml proof --corner $(CORNER) --out $(BUILD)/proof-$(CORNER) -j 1
+
+# The stock OpenROAD flow on altzin_cal, with its figures
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # The core's configuration (DRC, LVS, extraction, its capacitance row) runs beside
 # the whole design's, which simulates the same extraction; its output follows. Both

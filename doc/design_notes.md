@@ -151,3 +151,12 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 ## Logic
 
 - **Done state restarting.** A first draft of the sequencer sent every unlisted state, the done state among them, back to idle, which would have restarted the search. It was found by reading the code before simulation; the done state is now handled on its own.
+
+## Logic flow
+
+`flow/run.sh` takes altzin_cal through the stock OpenROAD flow scripts on the ihp-sg13g2 platform, on two threads, then times the routed block at the slow and fast corners and runs the kit's minimal DRC deck on its GDS (`make flow`, or the `flow` bench).
+
+- **Minutes in the router for one violation.** In the first run of the flow, with pins on all four edges, detailed routing took 143 s, 105 s of it in stubborn-tile iterations that cleared a single Metal3 spacing violation between clk and VDD at the right edge. On the side edges each pin must pass between the via stacks where the Metal1 rails meet the ring, one every 7.56 um. The pins now go on the upper and lower edges only (PLACE_PINS_ARGS), and the next run routed clean after three iterations in 23 s.
+- **Density rules in the kit's deck.** The minimal deck reports 15 items on the routed block, every one a global or 800 um window density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2). A block of 120 um can't meet them alone, and the chip's fill is what meets them. `scripts/flow_figures.py` counts every other rule of the deck as a violation and prints the density items apart (chip_density_items).
+- **Timer crash on the fanout count.** `sta::max_fanout_violation_count` stopped OpenROAD with a segmentation fault in its fanout check when no fanout report had run before it in the session. `flow/timing.tcl` now writes the slew, capacitance and fanout report first.
+- **No worst slack by corner.** In the installed OpenROAD, `report_worst_slack` takes no corner, because the timer works in scenes. The timing step writes `report_checks -format slack_only` for each scene and each of max and min instead.
