@@ -2,7 +2,7 @@ altzin comparator offset and decision time
 .include ../cir/altzin_comp.sp
 .include clock.inc
 
-* The first run steps the input across +-10 mV, one step per clock period.
+* The first run steps the input across +-5 mV, one step per clock period.
 * The second run puts 1 mV either side of the offset found, then +-1 V.
 .param sweep=1 test=0 offset=0
 
@@ -22,14 +22,14 @@ xclock ck bench_clock delay=25u
 
 * INPUTS
 * A ramp less a sawtooth gives 0.25 mV steps with 100 ns edges. The first period
-* stays at -10 mV, so the decision that clears the power-up state of the latch is not used.
+* stays at -5 mV, so the decision that clears the power-up state of the latch is not used.
 Vcm_p cm_p 0 {vdd*0+0.45}
-Vramp_p ramp_p cm_p pwl(0 {-5m*sweep} 50u {-5m*sweep} 4.1m {5.125m*sweep})
+Vramp_p ramp_p cm_p pwl(0 {-2.5m*sweep} 50u {-2.5m*sweep} 2.1m {2.5625m*sweep})
 Vsaw_p saw_p ramp_p pwl(0 0 49.9u {-0.125m*sweep} 50u 0) td=50u r=0
 Vtest_p source_p saw_p pwl(0 {test*(offset-1m)/2} 49.9u {test*(offset-1m)/2} 50u {test*(offset+1m)/2} 99.9u {test*(offset+1m)/2} 100u {test*(offset-1m)/2}
 + 149.9u {test*(offset-1m)/2} 150u {-0.5*test} 199.9u {-0.5*test} 200u {0.5*test} 249.9u {0.5*test} 250u {-0.5*test} 299.9u {-0.5*test} 300u {0.5*test})
 Vcm_n cm_n 0 {vdd*0+0.45}
-Vramp_n ramp_n cm_n pwl(0 {5m*sweep} 50u {5m*sweep} 4.1m {-5.125m*sweep})
+Vramp_n ramp_n cm_n pwl(0 {2.5m*sweep} 50u {2.5m*sweep} 2.1m {-2.5625m*sweep})
 Vsaw_n saw_n ramp_n pwl(0 0 49.9u {0.125m*sweep} 50u 0) td=50u r=0
 Vtest_n source_n saw_n pwl(0 {-test*(offset-1m)/2} 49.9u {-test*(offset-1m)/2} 50u {-test*(offset+1m)/2} 99.9u {-test*(offset+1m)/2} 100u {-test*(offset-1m)/2}
 + 149.9u {-test*(offset-1m)/2} 150u {0.5*test} 199.9u {0.5*test} 200u {-0.5*test} 249.9u {-0.5*test} 250u {0.5*test} 299.9u {0.5*test} 300u {-0.5*test})
@@ -53,12 +53,12 @@ save v(vdd) v(ck) v(dec) v(source_p) v(source_n)
 * Decision k is taken at 25 + 50k us and read 20 us later, on a 1 us grid.
 * Steps are held to 0.2 us. After a 1 us step into a clock edge ngspice stopped
 * with 'timestep too small' on some mismatch samples.
-tran 1u 4.1m 0 0.2u
+tran 1u 2.1m 0 0.2u
 linearize v(vdd) v(dec) v(source_p) v(source_n)
 let half = 0.5 * v(vdd)[0]
 let k = 2
 let switch = 0
-while k < 82
+while k < 42
   let now = 45 + 50 * k
   let before = now - 50
   if v(dec)[now] > half & v(dec)[before] < half
@@ -67,7 +67,7 @@ while k < 82
   let k = k + 1
 end
 let low_end = v(dec)[95]
-let high_end = v(dec)[4095]
+let high_end = v(dec)[2095]
 if switch > 0 & low_end < half & high_end > half
   let settled = 20 + 50 * switch
   let offset_mv = 1e3 * (v(source_p)[settled] - v(source_n)[settled]) - 0.125

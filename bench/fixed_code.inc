@@ -32,7 +32,7 @@ xbias VDD 0 VDD ib_ota ib_cmfb vcm rdy altzin_bias
 xclkgen VDD 0 clk VDD rdy 0 chop trk rst clko eno ph1 ph1b ph2 ph2b
 + Q1 q1b q2 q2b trkg trkgb ckc rstg rstgb park altzin_clkgen
 xccia VDD 0 INP INN VCALH VCALL ib_ota ib_cmfb vcm ph1 ph1b ph2 ph2b
-+ Q1 q1b q2 q2b trkg trkgb rstg rstgb park d6 d5 d4 d3 d2 d1 d0 OAP OAN OUTP OUTN altzin_ccia
-xcomp VDD 0 OUTP OUTN ckc dec altzin_comp
++ Q1 q1b q2 q2b trkg trkgb rstg rstgb park d6 d5 d4 d3 d2 d1 d0 OAP OAN OUTP OUTN demp demn altzin_ccia
+xcomp VDD 0 demp demn ckc dec altzin_comp
 
 .ends fixed_code_rig

@@ -1,5 +1,6 @@
 altzin DAC polarity at codes 0 and 127
 .include fixed_code.inc
+.include supply.inc
 
 * Code 0 nulls -44.7 mV and code 127 nulls +44.7 mV of bridge offset, so a -40 mV
 * bridge at code 0 and a +40 mV bridge at code 127 leave about +4.7 mV and
@@ -9,7 +10,7 @@ altzin DAC polarity at codes 0 and 127
 * signs are right.
 .param voff=-40m dac_code=0
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+xsupply vdd bench_supply
 vexc exc 0 {vexc}
 rtopp exc bp 500k
 rbotp bp 0 500k

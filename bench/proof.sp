@@ -1,6 +1,7 @@
 altzin proof: calibrate a +40 mV and a -40 mV bridge, then amplify +-10 mV steps
 .include ../cir/altzin.sp
 .include clock.inc
+.include supply.inc
 .include proof_run.inc
 
 * EN AND CLK

@@ -25,7 +25,7 @@ rbotp bp 0 500k
 rtopn exc bn 500k
 rbotn bn 0 500k
 xccia vdd 0 bp bn vcall vcall ib_ota_ccia ib_cmfb_ccia vcm vdd 0 vdd 0 vdd 0 0 vdd 0 vdd vdd 0 vdd
-+ 0 0 0 0 0 0 0 oap oan outp outn altzin_ccia
++ 0 0 0 0 0 0 0 oap oan outp outn demp demn altzin_ccia
 vcall vcall_src 0 {vcall}
 rcall vcall_src vcall 1k
 ccall vcall 0 10n

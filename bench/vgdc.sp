@@ -33,8 +33,8 @@ xcore vdd 0 bp bn vdd 0 0 vdd vgp vgn tail d1p d1n oap oan altzin_core
 xota vdd_ota 0 ibo ibc vcm tail d1p d1n oap oan oap oan altzin_ota
 xvgbias vdd 0 vgp vgn oap oan 0 vdd altzin_vgbias
 xdac vdd 0 vgp vgn vcalh vcall vdd 0 vdd 0 0 0 0 0 0 altzin_dac
-xdemod vdd 0 oap oan outp outn vdd 0 0 vdd vdd 0 altzin_demod
-xcomp vdd 0 outp outn 0 dec altzin_comp
+xdemod vdd 0 oap oan outp outn vdd 0 0 vdd vdd 0 demp demn altzin_demod
+xcomp vdd 0 demp demn 0 dec altzin_comp
 coutp outp 0 2p
 coutn outn 0 2p
 

@@ -1,5 +1,6 @@
 altzin input impedance from the outputs with 0 and 10 Mohm differential source
 .include fixed_code.inc
+.include supply.inc
 
 * The supply ramps up from zero, so that the run starts from a trivial operating
 * point. A differential source of +10 mV, then -10 mV, around the bridge midpoint. Its
@@ -11,7 +12,7 @@ altzin input impedance from the outputs with 0 and 10 Mohm differential source
 .option klu
 .param rsrc=1 vin=10m
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+xsupply vdd bench_supply
 vmid mid 0 {vexc/2}
 vsp sp mid pwl(0 {vin/2} 850u {vin/2} 851u {-vin/2})
 vsn mid sn pwl(0 {vin/2} 850u {vin/2} 851u {-vin/2})

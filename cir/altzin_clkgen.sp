@@ -57,11 +57,16 @@ xen1 VDD VSS EN RDY enb altzin_clkgen_nand2
 xen2 VDD VSS enb ENO altzin_clkgen_inv
 
 * TRACK SWITCHES
-* track_open rises two slow stages after the driven TRK has fallen, so the
-* demodulator holds before any chopper or polarity switch moves.
+* TRK and TRKB come through two stages each, a transmission gate standing in for
+* the inverter on the TRKB side, so that both halves of the track switches and
+* their dummies turn at the same moment. track_open rises two slow stages after
+* the driven TRK has fallen, so the demodulator holds before any chopper or
+* polarity switch moves.
 xtrk1 VDD VSS TRK_D track_bar altzin_clkgen_inv
 xtrk VDD VSS track_bar TRK altzin_clkgen_drv
-xtrkb VDD VSS TRK_D TRKB altzin_clkgen_drv
+xtrkn track_copy VDD TRK_D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ always on, matches xtrk1
+xtrkp track_copy VSS TRK_D VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtrkb VDD VSS track_copy TRKB altzin_clkgen_drv
 xtrks VDD VSS TRK track_late altzin_clkgen_slow
 xtrko VDD VSS track_late track_open altzin_clkgen_inv
 

@@ -71,6 +71,10 @@ xdriver_p DEC hold_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 xdriver_n DEC hold_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum size
 
 * WIRE LOADS
+* DEC carries the wire to the logic. With its junctions alone it was the node
+* that ran away first in a failing Newton step, and with an ordinary PULSE
+* clock that step flipped the SR latch at a chop edge (design notes).
+xwire_dec DEC VSS cparasitic c=5f
 xwire_clock_b clock_b VSS cparasitic c=2f
 xwire_tail tail VSS cparasitic c=2f
 xwire_drain_p drain_p VSS cparasitic c=2f

@@ -1,5 +1,6 @@
 altzin proof with a plain PULSE clock and single-segment EN edges
 .include ../cir/altzin.sp
+.include ../bench/supply.inc
 .include ../bench/proof_run.inc
 
 * EN AND CLK

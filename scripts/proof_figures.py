@@ -61,43 +61,46 @@ def run_figures(data, enable, stop, period):
     phase = period / 2
 
     spans = intervals(time, data["emf"], done, stop)
-    if len(spans) != 3:
-        raise BadWaveform(f"expected three bridge levels after DONE, found {len(spans)}")
+    if len(spans) not in (1, 3):
+        raise BadWaveform(f"expected one or three bridge levels after DONE, found {len(spans)}")
     levels = {}
     for low, top, emf in spans:
         start, end = window(done, period, low, top)
         levels[emf] = (mean_from_integral(time, data["out_integral"], start, end), start, end)
-    zero, plus, minus = (emf for _, _, emf in spans)
-    if not minus < zero < plus:
-        raise BadWaveform("bridge levels after DONE are not zero, plus and minus steps")
+    zero = spans[0][2]
+    gain = held_error = None
+    if len(spans) == 3:
+        plus, minus = spans[1][2], spans[2][2]
+        if not minus < zero < plus:
+            raise BadWaveform("bridge levels after DONE are not zero, plus and minus steps")
+        gain = (levels[plus][0] - levels[minus][0]) / (plus - minus)
+        edges = np.arange(levels[plus][1], levels[plus][2] - 1e-9, phase) + phase
+        held = np.mean([value_at(time, out, edge - HOLD_LEAD) for edge in edges])
+        held_error = abs(held - levels[plus][0]) / abs(levels[plus][0])
 
-    gain = (levels[plus][0] - levels[minus][0]) / (plus - minus)
-    offset = levels[zero][0] / gain
     code = sum(int(value_at(time, data[name], done + phase / 2) > high) << bit
                for name, bit in zip(BITS, range(6, -1, -1)))
-
-    edges = np.arange(levels[plus][1], levels[plus][2] - 1e-9, phase) + phase
-    held = np.mean([value_at(time, out, edge - HOLD_LEAD) for edge in edges])
     settle = [value_at(time, out, done - count * phase - HOLD_LEAD) for count in SETTLE_PHASES]
 
     return {
         "bridge": zero,
         "gain": gain,
-        "offset": offset,
+        "zero_out": levels[zero][0],
         "t_cal": done + phase - enable,
         "idd": mean_from_integral(time, data["supply_integral"], levels[zero][1], levels[zero][2]),
         "code": code,
-        "offset_before": (2 * code - 127) * DAC_STEP + offset,
         "settle_diff": abs(settle[0] - settle[1]),
-        "held_error": abs(held - levels[plus][0]) / abs(levels[plus][0]),
+        "held_error": held_error,
     }
 
 
-def limit_use(run):
-    return max(abs(run["gain"] / GAIN_TARGET - 1) / GAIN_TOLERANCE, abs(run["offset"]) / OFFSET_LIMIT)
+def limit_use(gain, offset):
+    return max(abs(gain / GAIN_TARGET - 1) / GAIN_TOLERANCE, abs(offset) / OFFSET_LIMIT)
 
 
 def figures(data):
+    """Figures of both calibrations. A calibration without the +-10 mV steps takes
+    its offset with the gain of the one that has them."""
     time = data["time"]
     high = 0.5 * data["v(en)"].max()
     rises = crossings(time, data["v(en)"], high)
@@ -107,21 +110,32 @@ def figures(data):
     period = chop_period(data)
     stops = [min([fall for fall in falls if fall > rise] + [time[-1]]) for rise in rises]
     runs = [run_figures(data, rise, stop, period) for rise, stop in zip(rises, stops)]
+    stepped = [run for run in runs if run["gain"] is not None]
+    if not stepped:
+        raise BadWaveform("no calibration is followed by the +-10 mV steps")
+    for run in runs:
+        gain = run["gain"] if run["gain"] is not None else stepped[0]["gain"]
+        run["offset"] = run["zero_out"] / gain
+        run["offset_before"] = (2 * run["code"] - 127) * DAC_STEP + run["offset"]
     positive = [run for run in runs if run["bridge"] > 0]
     negative = [run for run in runs if run["bridge"] < 0]
     if len(positive) != 1 or len(negative) != 1:
         raise BadWaveform("expected one positive and one negative bridge offset")
     positive, negative = positive[0], negative[0]
 
-    worst_gain = max(runs, key=lambda run: abs(run["gain"] / GAIN_TARGET - 1))["gain"]
-    return {
-        "limit_use": max(limit_use(run) for run in runs),
+    worst_gain = max(stepped, key=lambda run: abs(run["gain"] / GAIN_TARGET - 1))["gain"]
+    found = {
+        "limit_use": max(limit_use(run["gain"] if run["gain"] is not None else worst_gain, run["offset"])
+                         for run in runs),
         "gain": worst_gain,
         "offset_uv": max(abs(run["offset"]) for run in runs) * 1e6,
         "t_cal_ms": max(run["t_cal"] for run in runs) * 1e3,
         "idd_ua": max(run["idd"] for run in runs) * 1e6,
-        "gain_pos": positive["gain"],
-        "gain_neg": negative["gain"],
+    }
+    for sign, run in (("pos", positive), ("neg", negative)):
+        if run["gain"] is not None:
+            found[f"gain_{sign}"] = run["gain"]
+    found.update({
         "offset_pos_uv": positive["offset"] * 1e6,
         "offset_neg_uv": negative["offset"] * 1e6,
         "code_pos": positive["code"],
@@ -129,8 +143,9 @@ def figures(data):
         "offset_before_pos_mv": positive["offset_before"] * 1e3,
         "offset_before_neg_mv": negative["offset_before"] * 1e3,
         "settle_diff_mv": max(run["settle_diff"] for run in runs) * 1e3,
-        "held_error_pct": max(run["held_error"] for run in runs) * 100,
-    }
+        "held_error_pct": max(run["held_error"] for run in stepped) * 100,
+    })
+    return found
 
 
 def main(argv):

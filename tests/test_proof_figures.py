@@ -84,6 +84,40 @@ def test_level_too_short_after_its_step_fails():
         proof_figures.figures(synthetic(runs, dwell=280e-6))
 
 
+def first_run_unstepped(first_offset=0.4e-3, second_gain=32.2):
+    """The proof's record: the +40 mV calibration holds its bridge only, and the
+    -40 mV one is followed by the +-10 mV steps."""
+    runs = two_runs(second_gain=second_gain, first_offset=first_offset)
+    runs[0].update(step=10e-3, disable=runs[0]["done"] + 305e-6)
+    runs[1].update(step=runs[1]["done"] + 305e-6)
+    return synthetic(runs, dwell=300e-6)
+
+
+def test_unstepped_run_takes_the_other_gain():
+    found = proof_figures.figures(first_run_unstepped())
+    assert "gain_pos" not in found
+    assert found["gain_neg"] == pytest.approx(32.2, rel=1e-3)
+    assert found["gain"] == pytest.approx(32.2, rel=1e-3)
+    # OUT of the first run is 31.7 x 0.4 mV, read with the second run's gain
+    assert found["offset_pos_uv"] == pytest.approx(31.7 * 400 / 32.2, abs=5)
+    assert found["offset_neg_uv"] == pytest.approx(-900, abs=5)
+    assert found["code_pos"] == 120
+
+
+def test_unstepped_run_offset_counts_in_the_worst():
+    found = proof_figures.figures(first_run_unstepped(first_offset=1.3e-3))
+    assert found["offset_uv"] == pytest.approx(31.7 * 1300 / 32.2, abs=5)
+    assert found["limit_use"] == pytest.approx(31.7 * 1.3 / 32.2 / 1.5, rel=1e-2)
+
+
+def test_no_stepped_run_fails():
+    runs = two_runs()
+    runs[0].update(step=10e-3, disable=runs[0]["done"] + 305e-6)
+    runs[1].update(step=10e-3)
+    with pytest.raises(BadWaveform, match="no calibration is followed"):
+        proof_figures.figures(synthetic(runs, dwell=300e-6))
+
+
 def test_gain_halved_is_seen():
     found = proof_figures.figures(synthetic(two_runs(first_gain=16.0)))
     assert found["gain"] == pytest.approx(16.0, rel=1e-3)

@@ -95,12 +95,21 @@ Two runs still stopped with a time step too small after the grid above, each at 
 - The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
 - **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator's delayed clock resets it. That is the kind of step that the flat points after each rising edge are there to keep short. Its cause is in the next section; it stays on the pending list (`proof_38mv`).
 
-### A comparator clock from edges the bench marks (tried, not kept)
+### Slow ramps in the clock path
 
-- **Where the last stops are.** Every stop left after the grid above comes 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramps slowly through the threshold of the gate after it, on no breakpoint: at a chop edge the non-overlap delay that turns the chopper's next phase on, and at a mid-phase edge in a search the comparator clock's two delay cells, whose output resets the comparator through NAND3(TRK, CLK delayed, compare enable). The +-38.2 mV case at 4.280 ms is of the second kind. In a trial with a looser charge tolerance (run time of the proof, below) five of 11 runs stopped this way, three at chop edges and two at mid-phase edges. Typical sample 1 of that trial (a chop edge at 0.780 ms), rerun saving every node, shows the step: ngspice grew its step to 2 ns while the non-overlap delay's output and the comparator clock's delay both ramped, the inverter after the latter went from 0.05 to 0.28 V in one step, and the next step failed down to the smallest step. The other stops were placed by their times alone, against the chop and mid-phase edges of the logic's sequence.
-- **The change tried, for the mid-phase stops.** The logic timed the comparator: altzin_cal drove CMP high from the mid-phase edge to the falling CLK edge 75 us into the phase, in the search phases only (a flop on the falling edge, sampling TRK, ended it, so CMP changed with one flop at a time and was low at every chop edge), and altzin_clkgen made CKC = NAND(CMP, CLK), which fell as CMP rose, through a bridge whose edges are breakpoints, and rose on the falling CLK edge, where the comparator evaluates as before. The two delay cells, their inverter and the NAND3 went. The clock generator's bench (`signoff sim signoff/altzin.toml clkgen`, schematic) read the evaluation at 75.003 / 75.004 / 75.003 us and the reset 50.004 us after the chop edge, with the same non-overlap and release figures, and the Icarus reset test passed.
-- **What it did.** The typical proof took 72,522 time points against 96,558 (the delay cells switched at every CLK edge), with gain 31.8639 against 31.8655, offsets 634.0 and 75.5 uV as before and codes 119 and 7. The +-38.2 mV case ran to the end (codes 117 and 9, offset 457.2 uV). Of the six runs of the 18 that ended before the trial was stopped (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core: the three nominal corners and typical samples 1 to 3) none stopped, but the slow_cold held-output error read 0.1042% against the project's 0.1%.
-- **Why it was not kept.** The held-output error at slow_cold is the step of OUT as the demodulator goes to hold at a chop edge: 0.17 to 0.34 mV at the +10 mV level of 320 mV in that run, which stands for the half phase of hold and so sets the whole-period average apart from the held value. It moves from run to run with the state of the circuit: in the landed design it reads 0.0802% after the +40 mV calibration and 0.0977% after the -40 mV one; with this change, 0.1042% and 0.0834%; with the second calibration 0.6 ms earlier (run time of the proof, below), 0.1028% after it. The row at slow_cold therefore has no dependable margin, and a change elsewhere can move it across the limit. A run saving every node across one chop edge at slow_cold (2.2804 ms, with the change) shows the step: TRK and PH1 fall within the same nanosecond, 31 to 35 ns after CLK starts to rise, both from logic outputs switched on the same edge; OA moves by 3 mV as the chopper opens, and OUT steps by -0.31 mV as the track switches open. Holding before the chopper turns, and track switches whose charge does not follow the signal, are to be mended first; the comparator's clock can then follow. The change is not in the design, and the +-38.2 mV case stays on the pending list. The stops at chop edges would call for the same treatment of the non-overlap delays.
+Every stop left after the grid above came 30 to 110 ns after a rising CLK edge, as the output of an RC delay cell ramped slowly through the threshold of the next gate on no breakpoint: the non-overlap delay at a chop edge, and the comparator clock's two delay cells at a mid-phase edge in a search (the +-38.2 mV stop at 4.280 ms). In a run saving every node (typical sample 1 of the chgtol trial, chop edge at 0.780 ms) ngspice grew its step to 2 ns on those ramps, an inverter moved from 0.05 to 0.28 V in one step, and the next step failed to the smallest step. A first trial timed only the comparator from the logic (CKC = NAND(CMP, CLK)): the typical proof took 72,522 points against 96,558 and the +-38.2 mV case finished, but the slow_cold held-output error read 0.104% against 0.1%, because TRK and the chopper phase fell within the same nanosecond and OUT stepped by -0.31 mV as the track switches opened while OA moved. It was not kept then; the clock path below takes up both parts.
+
+## Clock path
+
+Every event in the clock generator now follows a CLK edge through gates with edges of a few nanoseconds at most. No RC cell or current-starved gate sets a delay.
+
+- **Comparator clock.** altzin_cal raises CMP at the mid-phase edge of a trial phase and drops it at the falling edge 25 us later (a rising-edge flop arms it, a falling-edge flop ends it, so CMP moves with one flop at a time and is low at every chop edge). CKC = NAND(CMP, CLK) falls as CMP rises, which resets the comparator while OUT tracks, and rises on the falling CLK edge, where the comparator decides. The Icarus reset test passes unchanged.
+- **Hold, then break, then make.** The non-overlap pair is two AOI21 gates. Each phase waits for the other's polarity drivers to fall and two long-channel (2 um) inverters after them, and a new CHOP level reaches the AOI gates only while track_open is high, which rises two long-channel stages after the driven TRK has fallen. While the demodulator tracks, the pair holds its state. `signoff sim signoff/altzin.toml clkgen` (schematic): non-overlap 2.6 / 3.3 / 2.4 ns, track switches open before the first chopper or polarity switch turns by 2.7 / 3.5 / 2.4 ns (new project row `track_before_chop`), C_FB shorts open before PARK falls by 2.7 / 3.4 / 2.4 ns (typical / slow_cold / fast_hot). PARK leaves reset through NOR(RST_D, RST two slow stages late).
+- **TRK and TRKB together.** TRKB came from TRK_D through one driver and TRK through an inverter and a driver, so at slow_cold TRKB rose 0.3 ns before TRK fell. In that gap the PMOS track devices' gate edge pushed MP and TP up by 0.28 V while the NMOS still conducted, and OUT stepped by -0.27 mV at a 158 mV level (a run of the polarity deck saving the demodulator's nodes at slow_cold, schematic). An always-on transmission gate in place of the inverter on the TRKB side gives both the same two stages: the step fell to -0.10 mV at slow_cold and +0.05 mV at fast_hot at 160 mV.
+- **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
+- **Comparator on the tracked node.** The held OUT at fast_hot drooped by 0.42 mV in 49 us at a 163 mV level, 0.26%, with the comparator's 24 um2 input gates on OUT; with the comparator left out the droop was 0.012 mV. The comparator now reads DEMP and DEMN, the demodulator's nodes ahead of the track switches, which OA drives and which equal OUT while the demodulator tracks, where the comparator decides. Its gate current no longer loads the held OUT.
+- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. Every bench that ramps the supply now takes it from bench/supply.inc in 0.5 us segments, whose corners are breakpoints, and those runs finish. The waveform is the same 10 us ramp.
+- **Figures.** The proof (`signoff sim signoff/altzin.toml proof --samples 0`, extracted core, the shorter record and the charge floor of "Run time of the proof") gives held-output errors of 0.0095 / 0.053 / 0.059% (typical / slow_cold / fast_hot), gain 31.874 / 31.905 / 31.587 and offsets of at most 624 / 713 / 509 uV, with codes 119 and 7 at every corner. With the default charge floor the same circuit read 0.023 / 0.041 / 0.037%.
 
 ## Run time of the proof
 
@@ -146,7 +155,7 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 
 ## Comparator timing
 
-- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. A first fix kept the comparator evaluated through the hold half and reset it 50 us into the next phase; the held OUT then drooped with the gate leakage of the evaluated input pair, whose drains sit at opposite rails, by 0.12% at slow_cold and 4.2% at fast_hot. The comparator now resets itself a few gate delays after it decides, while OUT still tracks, and stays reset until CK falls; the comparator clock is NAND(TRK, CLK delayed by about 70 ns on its rising edge), which can't glitch at a chop edge.
+- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. Keeping it evaluated through the hold half instead let the gate leakage of the evaluated pair droop the held OUT by 0.12% at slow_cold and 4.2% at fast_hot. The comparator resets itself a few gate delays after it decides, while OUT still tracks, and stays reset until CK falls; since it reads DEMP and DEMN (clock path, above), neither its reset nor its gate current reaches the held OUT.
 
 ## Logic
 
