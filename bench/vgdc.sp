@@ -64,8 +64,8 @@ erepgp rep_gp 0 vgp 0 1
 erepdp rep_dp 0 d1p 0 1
 erepgn rep_gn 0 vgn 0 1
 erepdn rep_dn 0 d1n 0 1
-xrepp rep_dp rep_gp rep_s rep_s sg13_lv_pmos w=5u l=3u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xrepn rep_dn rep_gn rep_s rep_s sg13_lv_pmos w=5u l=3u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xrepp rep_dp rep_gp rep_s rep_s sg13_lv_pmos w=8u l=1.5u ng=1 as=1.52p ad=1.52p ps=8.38u pd=8.38u
+xrepn rep_dn rep_gn rep_s rep_s sg13_lv_pmos w=8u l=1.5u ng=1 as=1.52p ad=1.52p ps=8.38u pd=8.38u
 
 * CONVERGENCE CANARY
 * A failed operating point silently becomes a transient one. This node reaches
@@ -79,7 +79,7 @@ ccanary canary 0 1
 * Secant steps on the summed probe current, kept inside the bracket (Illinois). The
 * search stops once the current is within the solver's floor or the bracket is
 * narrower than 0.1 mV.
-set low = 0.3
+set low = 0.15
 set high = 0.65
 set failed = 0
 set level = 0.45

@@ -17,23 +17,25 @@ xchpnp XN PH2B INP VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 * C_IN is 32 units of C_FB for the gain of 32. The top plate comes first. The
 * bottom plate faces VG, so its substrate capacitance costs noise and not input
 * impedance.
-xcinp XP VGP cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
-xcinn XN VGN cap_cmim w=8.1u l=8.1u m=32  $ 32 x 99.7 fF
+xcinp XP VGP cap_cmim w=9.05u l=9.05u m=32  $ 32 x 124.3 fF
+xcinn XN VGN cap_cmim w=9.05u l=9.05u m=32  $ 32 x 124.3 fF
 
 * FEEDBACK CAPACITORS
-xcfbp OAP VGP cap_cmim w=8.1u l=8.1u  $ one unit, 99.7 fF
-xcfbn OAN VGN cap_cmim w=8.1u l=8.1u  $ one unit, 99.7 fF
+xcfbp OAP VGP cap_cmim w=9.05u l=9.05u  $ one unit, 124.3 fF
+xcfbn OAN VGN cap_cmim w=9.05u l=9.05u  $ one unit, 124.3 fF
 
 * POSITIVE-FEEDBACK LOOP
 * Each output recharges the chopped node of the other side. The unit is a little
 * larger than C_FB to return C_X/(G-1) of the switch and wire load at X.
-xcpflp OAN XP cap_cmim w=8.15u l=8.15u  $ 100.9 fF
-xcpfln OAP XN cap_cmim w=8.15u l=8.15u  $ 100.9 fF
+xcpflp OAN XP cap_cmim w=9.11u l=9.11u  $ 125.9 fF
+xcpfln OAP XN cap_cmim w=9.11u l=9.11u  $ 125.9 fF
 
 * INPUT PAIR
-* Weak inversion, 180 um2 a side to bring the pair's flicker at the 5 kHz chop
-* down to its thermal floor. Twelve 5 um fingers, interdigitated in the core.
-xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ interdigitated with xpinn
-xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=60u l=3u ng=12 as=12.9p ad=11.4p ps=75.1u pd=64.5u  $ matched to xpinp
+* Deep weak inversion, 144 um2 a side. The gate current of the thin oxide is shot
+* noise on VG and dominates at fast_hot; a wide, short device runs at a lower V_SG
+* and so leaks less for its area than a longer one. Twelve 8 um fingers,
+* interdigitated in the core.
+xpinp D1P VGP TAIL TAIL sg13_lv_pmos w=96u l=1.5u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u  $ interdigitated with xpinn
+xpinn D1N VGN TAIL TAIL sg13_lv_pmos w=96u l=1.5u ng=12 as=20.64p ad=18.24p ps=117.16u pd=100.56u  $ matched to xpinp
 
 .ends altzin_core

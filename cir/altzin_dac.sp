@@ -57,21 +57,21 @@ xb1 VDD VSS la lb D1 p1 n1 altzin_dac_bit
 xb0 VDD VSS la lb D0 p0 n0 altzin_dac_bit
 
 * CAPACITOR ARRAYS
-* Each bit is one instance of 2^k units of 7.6 fF, exact in ratio, and its units
+* Each bit is one instance of 2^k units of 9.47 fF, exact in ratio, and its units
 * share one mismatch draw.
-xcp6 VGP p6 cap_cmim w=2.2u l=2.2u m=64 $ unit C_u, 7.6 fF
-xcp5 VGP p5 cap_cmim w=2.2u l=2.2u m=32 $ unit C_u
-xcp4 VGP p4 cap_cmim w=2.2u l=2.2u m=16 $ unit C_u
-xcp3 VGP p3 cap_cmim w=2.2u l=2.2u m=8  $ unit C_u
-xcp2 VGP p2 cap_cmim w=2.2u l=2.2u m=4  $ unit C_u
-xcp1 VGP p1 cap_cmim w=2.2u l=2.2u m=2  $ unit C_u
-xcp0 VGP p0 cap_cmim w=2.2u l=2.2u m=1  $ unit C_u
-xcn6 VGN n6 cap_cmim w=2.2u l=2.2u m=64 $ unit C_u
-xcn5 VGN n5 cap_cmim w=2.2u l=2.2u m=32 $ unit C_u
-xcn4 VGN n4 cap_cmim w=2.2u l=2.2u m=16 $ unit C_u
-xcn3 VGN n3 cap_cmim w=2.2u l=2.2u m=8  $ unit C_u
-xcn2 VGN n2 cap_cmim w=2.2u l=2.2u m=4  $ unit C_u
-xcn1 VGN n1 cap_cmim w=2.2u l=2.2u m=2  $ unit C_u
-xcn0 VGN n0 cap_cmim w=2.2u l=2.2u m=1  $ unit C_u
+xcp6 VGP p6 cap_cmim w=2.46u l=2.46u m=64 $ unit C_u, 9.47 fF
+xcp5 VGP p5 cap_cmim w=2.46u l=2.46u m=32 $ unit C_u
+xcp4 VGP p4 cap_cmim w=2.46u l=2.46u m=16 $ unit C_u
+xcp3 VGP p3 cap_cmim w=2.46u l=2.46u m=8  $ unit C_u
+xcp2 VGP p2 cap_cmim w=2.46u l=2.46u m=4  $ unit C_u
+xcp1 VGP p1 cap_cmim w=2.46u l=2.46u m=2  $ unit C_u
+xcp0 VGP p0 cap_cmim w=2.46u l=2.46u m=1  $ unit C_u
+xcn6 VGN n6 cap_cmim w=2.46u l=2.46u m=64 $ unit C_u
+xcn5 VGN n5 cap_cmim w=2.46u l=2.46u m=32 $ unit C_u
+xcn4 VGN n4 cap_cmim w=2.46u l=2.46u m=16 $ unit C_u
+xcn3 VGN n3 cap_cmim w=2.46u l=2.46u m=8  $ unit C_u
+xcn2 VGN n2 cap_cmim w=2.46u l=2.46u m=4  $ unit C_u
+xcn1 VGN n1 cap_cmim w=2.46u l=2.46u m=2  $ unit C_u
+xcn0 VGN n0 cap_cmim w=2.46u l=2.46u m=1  $ unit C_u
 
 .ends altzin_dac

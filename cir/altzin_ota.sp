@@ -11,8 +11,8 @@ xncasc VBC VBC VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.9
 * FIRST-STAGE LOADS
 * NMOS here has an Early voltage of only 1.5 to 3 V at low drain voltage, so the
 * loads are cascoded and the pair's own output resistance sets the stage gain.
-xnloadp LP CMX VSS VSS sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 1.1 uA, 128 um2 for flicker; the common-mode loop drives the gate
-xnloadn LN CMX VSS VSS sg13_lv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ matched to xnloadp
+xnloadp LP CMX VSS VSS sg13_lv_nmos w=12u l=24u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 1.1 uA, 288 um2 for flicker; the common-mode loop drives the gate
+xnloadn LN CMX VSS VSS sg13_lv_nmos w=12u l=24u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ matched to xnloadp
 xncp D1P VBC LP VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ cascode, weak inversion for the least headroom, 16 um2 for flicker
 xncn D1N VBC LN VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ matched to xncp
 
@@ -39,8 +39,8 @@ xp2n OAN IB_OTA VDD VDD sg13_lv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u 
 * The series resistor moves the right-half-plane zero of gm2/Cc into the left half.
 xccp D1N ZP cap_cmim w=42u l=42u  $ 2.7 pF
 xccn D1P ZN cap_cmim w=42u l=42u  $ 2.7 pF
-xrzp ZP OAP VSS rppd w=0.5u l=100u b=3  $ 208 kohm, zero near the common-mode crossover
-xrzn ZN OAN VSS rppd w=0.5u l=100u b=3  $ matched to xrzp
+xrzp ZP OAP VSS rppd w=0.5u l=150u b=3  $ 312 kohm, zero near the common-mode crossover
+xrzn ZN OAN VSS rppd w=0.5u l=150u b=3  $ matched to xrzp
 
 * COMMON-MODE FEEDBACK
 * Two pairs compare each output with VCM. The output-side drains feed the diode
@@ -52,6 +52,6 @@ xpcap CMX SNP CTA VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xpcar VSS VCM CTA VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reference side
 xpcbn CMX SNN CTB VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ sense of OAN
 xpcbr VSS VCM CTB VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reference side
-xncdiode CMX CMX VSS VSS sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.5 uA against 1.1 uA in each load, half the load's W/L
+xncdiode CMX CMX VSS VSS sg13_lv_nmos w=6u l=24u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 0.5 uA against 1.1 uA in each load, half the load's W/L at its length
 
 .ends altzin_ota

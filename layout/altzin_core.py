@@ -5,11 +5,11 @@ import sys
 CHOP_N_W = 2.0           # um, one chopper NMOS
 CHOP_P_W = 4.0           # um, one chopper PMOS
 CHOP_L = 0.5             # um
-PAIR_W = 60.0            # um, whole width of one input device
-PAIR_L = 3.0             # um
+PAIR_W = 96.0            # um, whole width of one input device
+PAIR_L = 1.5             # um
 PAIR_FINGERS = 12        # fingers of one input device
-UNIT = 8.1               # um, side of a C_IN and C_FB unit
-PFL_UNIT = 8.15          # um, side of a C_PFL unit
+UNIT = 9.05              # um, side of a C_IN and C_FB unit
+PFL_UNIT = 9.11          # um, side of a C_PFL unit; in 10 nm steps, so that the centred unit stays on grid
 C_IN_UNITS = 32
 
 # ARRAY FLOORPLAN
@@ -19,8 +19,8 @@ C_IN_UNITS = 32
 # holds C_FB and C_PFL of both sides, placed point-symmetrically about the array centre.
 # Top plates (TopMetal1) carry X, or OA on C_FB and C_PFL; bottom plates (Metal5) carry VG,
 # or X on C_PFL. Dummies have both plates on VSS.
-PITCH_X = 10.6
-PITCH_Y = 12.6           # wide enough for a TopMetal1 shield between rows
+PITCH_X = UNIT + 2.5
+PITCH_Y = UNIT + 4.75    # a TopMetal1 shield between rows, 1.64 um from the plates
 ROW_SIDES = "PNNP" + "S" + "NPPN"
 SPECIAL_ROW = ["dummy", "dummy", "pfl_p", "fb_n", "fb_p", "pfl_n", "dummy", "dummy"]
 COLUMNS = 8
@@ -161,7 +161,7 @@ M5_ROW_Y = -2.5
 # trunks on the left for side P; side N mirrors them on the right
 X_TRUNK = RING_LEFT - 3.0          # TopMetal1
 VG_TRUNK = RING_LEFT - 8.8         # Metal5
-TRACKS = {"low": 2.0, "high": 6.1}  # Metal4 tracks under row 4, above its unit origin
+TRACKS = {"low": 2.0, "high": UNIT - 2.0}  # Metal4 tracks under row 4, above its unit origin
 OA_EDGE = RING_LEFT - 13.0          # where the OA nets end in port labels
 
 
@@ -349,14 +349,15 @@ def draw_chopper_half(canvas, outer_left, outer_right):
 
 PAIR_FINGERS_DRAWN = 2 * PAIR_FINGERS + 2
 PAIR_UNITS = "ABBAABBAABBA"
-PAIR_Y = ARRAY_BOTTOM - 3.0 - 7.9
-GATE_BUSES = {"A": 6.7, "B": 7.7}          # Metal2, above the pair's origin
+PAIR_FINGER = PAIR_W / PAIR_FINGERS
+PAIR_Y = ARRAY_BOTTOM - 5.9 - PAIR_FINGER
+GATE_BUSES = {"A": PAIR_FINGER + 1.7, "B": PAIR_FINGER + 2.7}    # Metal2, above the pair's origin
 DRAIN_BUSES = {"A": -3.0, "B": -3.8}       # Metal3
 PAIR_NETS = {"A": "D1P", "B": "D1N"}      # drains; the gates reach VGP and VGN through the trunks
 
 
 def draw_pair(canvas):
-    finger = PAIR_W / PAIR_FINGERS
+    finger = PAIR_FINGER
     assert len(PAIR_UNITS) == PAIR_FINGERS and PAIR_UNITS.count("A") * 2 == PAIR_FINGERS
     params = {"w": f"{finger * PAIR_FINGERS_DRAWN:g}u", "l": f"{PAIR_L}u", "ng": PAIR_FINGERS_DRAWN}
     probe = canvas.layout.create_cell("pmos", "SG13_dev", {key: str(value) for key, value in params.items()})
@@ -369,7 +370,7 @@ def draw_pair(canvas):
     assert len(strips) == PAIR_FINGERS_DRAWN + 1 and len(gates) == PAIR_FINGERS_DRAWN
 
     # well, and the well tap along the whole row (it is TAIL)
-    local.box("NWell", -0.8, -2.9, width + 0.8, 5.9)
+    local.box("NWell", -0.8, -2.9, width + 0.8, finger + 0.9)
     local.pcell("ntap1", {"w": f"{width:g}u", "l": "1u"}, 0, -2.3)
 
     owner = ["dummy"] + [side for side in PAIR_UNITS for _ in range(2)] + ["dummy"]

@@ -12,8 +12,8 @@ GAIN_TOLERANCE = 0.02
 OFFSET_LIMIT = 1.5e-3
 
 # Bridge offset nulled per unit of (2c - 127): C_u (vcalh - vcall) / C_IN with the
-# drawn sizes, 7.612 fF x 0.15 V / 3190.8 fF at the typical capacitor corner.
-DAC_STEP = 0.35785e-3
+# drawn sizes, 9.471 fF x 0.15 V / 3977.7 fF at the typical capacitor corner.
+DAC_STEP = 0.35716e-3
 
 CLK_PER_PHASE = 2
 SETTLE_PHASES = (6, 5)          # ends of the two settle phases after the re-centring reset, counted back from DONE

@@ -63,8 +63,8 @@ def test_known_answer():
     assert found["code_neg"] == 6
     assert found["t_cal_ms"] == pytest.approx((1530e-6 + PHASE - 40e-6) * 1e3, abs=1e-3)
     assert found["idd_ua"] == pytest.approx(4.7, rel=1e-3)
-    assert found["offset_before_pos_mv"] == pytest.approx(113 * 0.35785 + 0.4, abs=0.01)
-    assert found["offset_before_neg_mv"] == pytest.approx(-115 * 0.35785 - 0.9, abs=0.01)
+    assert found["offset_before_pos_mv"] == pytest.approx(113 * 0.35716 + 0.4, abs=0.01)
+    assert found["offset_before_neg_mv"] == pytest.approx(-115 * 0.35716 - 0.9, abs=0.01)
     assert found["limit_use"] == pytest.approx(0.9 / 1.5, rel=1e-3)
 
 
