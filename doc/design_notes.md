@@ -7,6 +7,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **DC gain of 63 dB.** The first two-stage OTA had simple NMOS loads and a short second stage, and the closed-loop gain came out 2.6% low. NMOS on this kit has an Early voltage of only 1.5 to 3 V at 0.45 V drain voltage (PMOS has 10 to 57 V). We cascoded the first-stage loads and lengthened the second-stage NMOS to 8 um: 83 dB at typical, 87 dB at slow_cold and 74 dB at fast_hot, from an open-loop AC run of the OTA.
 - **Second stable state.** With VG tied to OA (during reset, or at a DC operating point) the solver found both outputs at VDD: the pair is cut off, D1 falls to ground and the second stage stays off. Two fixed 0.12 uA sources into D1 now turn the second stage on from that state.
 - **Common-mode loop at 3 degrees.** The CMFB senses the outputs directly, so its loop gain crosses near the second-stage pole (630 kHz). Long-channel (8 um) CMFB pairs cut its gain and a 208 kohm rppd in series with each Miller capacitor turns the right-half-plane zero into a left-half-plane one: 62 to 79 degrees over the corners, 79 to 88 degrees for the differential loop.
+- **CMFB diode off the loads' length.** With 16/32 um loads and the 4/16 um CMFB diode, OA's common level sat 100 mV above VCM at fast_hot (0.547 V against 0.444 V), because the threshold falls with length and the diode no longer copied the loads. The diode now has the loads' length at half their W/L.
+- **Common-mode margin with larger loads.** Loads of 12/24 um (2.25 times the gate area, for flicker) slow the CMX node, and the common-mode margin at fast_hot fell to 51.0 deg (`signoff sim signoff/altzin.toml loop --corner fast_hot --schematic`, with the 96/1.5 um pair). CMFB pairs of 0.5/16 um gave 54.5 deg and left the CMFB tail 0.13 V at fast_hot (CTA at 1.189 V). Series resistors of 312 kohm move the Miller zero to 189 kHz, near the common-mode crossover: 68.1 / 71.0 / 60.7 deg common mode and 91.1 / 92.4 / 90.1 deg differential (typical / slow_cold / fast_hot, `signoff sim signoff/altzin.toml loop`, extracted core). 416 kohm gave 67.3 deg at fast_hot but raised the folded-noise estimate from 305 to 338 nV/rtHz (schematic).
 
 ## Bias
 
@@ -27,10 +29,11 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 - **Reset switch leaking with a clipped output.** A single NMOS across C_FB moved 3.9 fC in 300 us at fast_hot once OA sat near 0.1 V, because its gate-source voltage is then only -0.1 V. Two NMOS in series still moved 1.2 fC. A T-switch, whose middle node a weak PMOS pulls to VDD when off, brought the charge to 0.04 fC.
 - **Operating point stalled by the pseudo-resistors.** Four off PMOS in series leave two internal nodes tied only to drains of off devices, and ngspice failed to find an operating point (gmin and source stepping, then transient stepping) in the loop bench. Two devices back to back with 80 um channels leak as little (0.14 fC in the R10 run at fast_hot) and converge.
-- **Gate leakage of the input pair.** The thin-oxide pair leaks from each gate, and a pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so the first note here said that VG had no DC level over seconds. The circuit's own operating point says otherwise: VG rises until the leakage finds a way out: 6 to 205 mV above OA in the first design, and 0.15 to 0.3 V in sizing runs of the present OTA without sinks, where the tail leaves saturation at ss 1.08 V. Two NMOS gate-tunnelling sinks (3/3 um, VG to VSS) now take the current and hold VG near OA. The `vgdc` bench searches for the operating point with reset released (`signoff sim signoff/altzin.toml vgdc`, extracted core): VG - OA of -72 / +67 / -132 mV, pair V_SG 322 / 388 / 246 mV, tail V_DS 491 / 228 / 754 mV, and a smallest saturation margin of 320 / 105 / 198 mV (typical / slow_cold / fast_hot). The loop and noise benches run at the same searched level.
+- **Gate leakage of the input pair.** The thin-oxide pair leaks from each gate, and a pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so the first note here said that VG had no DC level over seconds. The circuit's own operating point says otherwise: VG rises until the leakage finds a way out: 6 to 205 mV above OA in the first design, and 0.15 to 0.3 V in sizing runs of the present OTA without sinks, where the tail leaves saturation at ss 1.08 V. Two NMOS gate-tunnelling sinks (3/3 um, VG to VSS) now take the current and hold VG near OA. The `vgdc` bench searches for the operating point with reset released (`signoff sim signoff/altzin.toml vgdc --samples 0`, extracted core). With the 96/1.5 um pair (Noise) it reads VG - OA of -116 / +8 / -170 mV, pair V_SG 286 / 358 / 204 mV, tail V_DS 561 / 311 / 822 mV, and a smallest saturation margin of 253 / 188 / 134 mV (typical / slow_cold / fast_hot), against -72 / +67 / -132 mV, 322 / 388 / 246 mV, 491 / 228 / 754 mV and 320 / 105 / 198 mV with the 60/3 um pair. With five mismatch samples a corner the margin is at least 133.0 mV (fast_hot sample 3). The loop and noise benches run at the same searched level.
 - **vgdc bench resolving sub-picoampere currents.** The first vgdc deck searched a common and a differential VG level on the probe currents. The differential current is the mismatch of the gate currents, a fraction of a picoampere, below the solver's 1 pA current tolerance, so the differential search wandered and left OA split by up to 0.74 V. A tighter abstol (1e-14 or 1e-16) made the operating point fail. The deck now searches the common level only, keeps VGP - VGN following OAP - OAN, and prints the differential probe current.
 - **Loop bench with the demodulator holding.** At slow_cold the loop bench's operating point with the demodulator holding failed (gmin and source stepping, then a transient fallback), so pm and cmfb_pm had no figure there. The held OUT has no DC path in that state. A 1 GH inductor from each OUT to its own output gives it the level that tracking leaves and is open at the loop's frequencies: slow_cold then reads 89.4 and 82.2 deg (`signoff sim signoff/altzin.toml loop`).
 - **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
+- **VG below the vgdc bracket.** With the 96/1.5 um pair, whose gate current is smaller, the sinks hold VG about 0.28 V above ground at fast_hot, below the 0.3 V start of the vgdc deck's search, and the deck found no sign change at any of the five samples. The search now starts at 0.15 V, and the replica is one 8/1.5 um finger.
 - **Charge moved while OA clips.** Once fast_hot mismatch sample 2 ran to the end (see "The first step of an edge after a long step"), its second calibration ended at code 5 instead of 6 or 7, with an offset of 1580 uV against 1500 and a held-output error of 0.34% (scratch run of the sign-off deck, extracted core). After DONE, OUT alternated between two levels 70 to 80 mV apart from one chop phase to the next: OA carried a steady differential of about -40 mV, which the demodulator turns into a ripple at the chop rate, and the comparator, which decides in one phase, read it as 1.2 mV of input. The first calibration of the same run shows no such step. A run saving OA and VG showed where it came from: in the settle phases and the first trials OA clips at 0.84 to 1.05 V, the OTA no longer holds its virtual ground, and VGP - VGN moves to -4.7 to +6.3 mV from phase to phase instead of its 0.24 mV. The gate currents into VG are exponential in VG: the sinks carry about 41 pA a side at fast_hot (scratch operating point of the vgdc deck, sample 2), so a few millivolts change them by picoamperes, and over the 300 us of clipping that moves some femtocoulombs onto C_FB, where it stays. Attempts:
   - Sinks of 6/6 um and of 9/9 um in place of 3/3 um (four and nine times the area), on the reasoning that the sinks' gate-current mismatch (1.27 pA between the two sides in sample 2) drives the step: offset 1587 and 1589 uV, code 5 both times, the ripple 69 and 66 mV, and the gain down to 31.50 and 31.41 from the extra gate capacitance on VG. The mismatch of the sinks is not the cause; withdrawn.
   - A re-centring reset, the fallback that the design review names for this (R10): after the bit-5 decision the logic returns to its reset step for one phase with the chopper and DAC parked, which clears the charge on C_FB; as at enable, reset ends halfway into the first of two settle phases, and the search goes on with bit 4. By then the residue is within the DAC's 32 lowest codes, so OA no longer clips. Calibration takes three phases longer (1.84 ms). fast_hot sample 2 then ends at codes 120 and 6 with 868 uV, and the worst fast_hot offset falls from 1050 to 874 uV (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). Kept.
@@ -41,8 +44,26 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Flicker counted out of the noise row.** The row first printed a white floor fitted under the flicker slope, 92 to 106 nV/rtHz, while the .noise density at 5 kHz read 167 to 186. Chopping at 5 kHz returns the density at 5 kHz to the band, so the row now reads the density at 5 kHz, flicker included, and prints the fitted floor apart.
 - **Cutting the flicker.** The input pair went to 60/3 um a side in twelve fingers (180 um2), its tail to 2 uA, the first-stage loads to 8/16 um with 8/2 um cascodes, and the Miller capacitors to 2.7 pF to keep the crossover near 30 kHz with the doubled pair current. `signoff sim signoff/altzin.toml noise` at the three corners, with the extracted core: 107.1 / 95.7 / 134.9 nV/rtHz (typical / slow_cold / fast_hot). fast_hot misses the row.
 - **What is left at fast_hot.** A .noise run at 5 kHz with each device's contribution (fast_hot, extracted core, at the searched operating point) splits the 134.9 nV/rtHz, input-referred, into: the shot noise of the pair's gate current, 72; the same current leaving VG through the leakage sinks, 56; the pair's flicker, 60; the pair's thermal noise, 58; the first-stage loads, 47. An operating point of one pair finger at fast_hot has 3.9 pA of gate current, mostly gate-to-source overlap tunnelling at a V_SG of only 0.25 V, so about 47 pA a side, and the sinks return 41 pA a side. The gate current is shot noise of 2qI, which the input capacitors integrate, so it reads i_n/(2 pi f C_IN) at the input. Any path that takes the current off VG adds at least as much again, so a quieter sink or the pseudo-resistors alone can't help. Trading area for leakage moves the total little (the gate share grows with the area, the flicker share falls with it), and more tail current helps only the 58 and part of the 47.
-- **Attempts at fast_hot** (`signoff sim ... noise --corner fast_hot --schematic`, where the unchanged design reads 140.5): tail at 3 uA, 142.3 (the white floor fell from 84.6 to 73.5, but VG settled 103 mV above OA instead of 120 mV below, and the gate current rose with it); pair at 40/4.5 um (same area, a third less overlap), 158.7 (the white floor rose to 96.4 as the pair left weak inversion); with the sinks left out the noise bench found no operating point in its bracket. Meeting the row at fast_hot needs a larger C_IN (the gate share falls as 1/C_IN, but C_IN is the drawn array) or an input device with a thicker oxide, which has no headroom at 1.08 V. The row stays on the pending list with its best figure, 134.9.
-- **Sampled noise.** The track-and-hold samples OA twice a chop period, and OA's noise is flat up to the loop's 30 kHz crossover, so the held output folds the odd multiples of 5 kHz into the band. `scripts/sampled_noise.py` estimates it from OA's .noise spectrum and the track path's gain: 279.8 / 248.2 / 328.4 nV/rtHz. Cutting it needs a track bandwidth near the chop rate, but OUT must settle to 0.01% in the 50 us track window, which needs about 29 kHz. The figure is printed, not gated, and the integrate-and-hold that would cut it is not built.
+- **Attempts at fast_hot** (`signoff sim ... noise --corner fast_hot --schematic`, where the unchanged design reads 140.5): tail at 3 uA, 142.3 (the white floor fell from 84.6 to 73.5, but VG settled 103 mV above OA instead of 120 mV below, and the gate current rose with it); pair at 40/4.5 um (same area, a third less overlap), 158.7 (the white floor rose to 96.4 as the pair left weak inversion); with the sinks left out the noise bench found no operating point in its bracket. Meeting the row at fast_hot needs a larger C_IN (the gate share falls as 1/C_IN, but C_IN is the drawn array) or an input device with a thicker oxide, which has no headroom at 1.08 V. The row went on the pending list with its best figure, 134.9. The entries below meet it.
+- **Larger capacitor units.** The C_IN and C_FB units went from 8.1 to 9.05 um (99.7 to 124.3 fF, C_IN 3978 fF), C_PFL from 8.15 to 9.11 um (Input impedance), and the DAC unit from 2.2 to 2.46 um (7.6 to 9.47 fF), so that the DAC still spans +-45 mV. With the OTA unchanged, `signoff sim signoff/altzin.toml noise` (extracted core) read 100.7 / 91.8 / 121.5 nV/rtHz. At fast_hot the gate-current share fell as 1/C_IN (the pair's from 64.5 to 51.8, the sinks' from 56 to 45), but the pair's thermal and flicker noise fell by only 3.5%, because the DAC (1.2 pF a side), the pair and the wiring also load VG, so the noise gain fell by a few percent only.
+- **Where the loads stood.** Of the 121.5 nV/rtHz at fast_hot the loads gave 45 (thermal 37, flicker 25); without them at all it would have been 112.9. Their thermal part is set by headroom. Under D1 at 0.245 V at fast_hot the load has 0.159 V against a V_DSsat of 0.177 V and its cascode 0.085 V against 0.133 V, so there is no room for a larger overdrive and a smaller g_m. Loads of four times the area at the same W/L (16/32 um) halved their flicker (17.8 to 9.0 nV/rtHz a device) and gave 119.6 (extracted core). A 3 uA tail with loads of W/L 0.75 gave 119.0, with OA's common level 70 mV high: the pair's thermal noise fell from 65.5 to 56.7, but its V_SG rose by 18 mV and the gate currents of the pair and the sinks rose with it (51.8 to 58.6, and 31.8 to 35.9 a sink). Neither was kept.
+- **A wide, short input pair.** One finger of the 60/3 um pair at fast_hot carries 3.26 pA of gate current: 1.82 pA through the source overlap, 2.05 pA through the channel, and 0.62 pA back through the drain overlap (operating point of the noise deck). All of it rises with V_SG, and the channel part with the area. In weak inversion a wider and shorter device of similar area runs at a lower V_SG for the same current. `signoff sim signoff/altzin.toml noise --corner fast_hot --schematic` with the larger units and the loads unchanged, W/L in um a side: 60/3, 125.2; 60/2, 119.0; 72/1.5, 117.9; 84/1.5, 117.5; 96/1.5, 117.6; 108/1.5, 118.3; 96/2, 119.6; 120/1.2, 118.7 nV/rtHz. 96/1.5 also reads 94.4 and 85.9 at typical and slow_cold, against 100.7 and 91.0 for 60/3 (schematic). The pair's output resistance does not set the OTA's gain here. An open-loop AC run of the OTA (scratch deck, schematic) gives 90.4 / 92.0 / 77.4 dB at 10 Hz with 96/1.5 against 89.5 / 90.8 / 76.5 dB with 60/3, where the loads and cascodes run below saturation at fast_hot.
+- **What was kept.** The pair is 96/1.5 um a side in twelve 8 um fingers (144 um2), the loads 12/24 um (288 um2) with a 6/24 um CMFB diode, and the Miller series resistors 312 kohm (OTA). `signoff sim signoff/altzin.toml noise` at the three corners, extracted core: 92.4 / 85.1 / 110.9 nV/rtHz (typical / slow_cold / fast_hot), with a fitted white floor of 69.8 / 65.1 / 74.8. At fast_hot the 110.9 splits into the pair, 96.2 (thermal 58.7, flicker 60.7, gate current 46.0), the sinks, 38.4, the loads, 34.9 (thermal 31.8, flicker 14.3), and the anti-latch sources, 14.4. The supply current of the bias and OTA at the vgdc operating point is 6.29 uA at typical, as before.
+- **Sampled noise.** The track-and-hold samples OA twice a chop period, and OA's noise is flat up to the loop's 30 kHz crossover, so the held output folds the odd multiples of 5 kHz into the band. `scripts/sampled_noise.py` estimates it from OA's .noise spectrum and the track path's gain: 279.6 / 251.8 / 314.4 nV/rtHz (the noise runs above). Cutting it needs a track bandwidth near the chop rate, but OUT must settle to 0.01% in the 50 us track window, which needs about 29 kHz. The figure is printed, not gated, and the integrate-and-hold that would cut it is not built.
+
+## Input impedance
+
+The PFL leaves C_res = C_IN + C_X - (G - 1) C_PFL + (G + 1) C_s - (G - 1) C_o (architecture, signal path). The core's configuration prints the wiring's part, E = C_X + (G + 1) C_s - (G - 1) C_o, as cres_excess. With C_PFL = C_FB + E/(G - 1), C_res comes to C_IN/G, so Z_in can't exceed 1/(2 f_chop C_IN/G): 804 Mohm with 124.3 fF units at the typical capacitor corner, 893 Mohm at bcs and 732 Mohm at wcs.
+
+- **C_PFL.** The drawn core reads E = 54.8 fF (C_X 105.8 fF, less the coupling to the opposite output; `signoff run signoff/altzin_core.toml`), so C_PFL should be 1.77 fF above C_FB, a 9.115 um unit. Centred on the unit grid, a unit of that side lands half a grid step off the 5 nm grid, and DRC failed on its MIM, plate and via shapes; sides in 10 nm steps stay on the grid. C_PFL is 9.11 um, 1.64 fF above C_FB, which leaves C_res 3.8 fF above C_IN/G.
+- **Figures.** `signoff sim signoff/altzin.toml zin` (extracted core) reads 517.0 / 535.5 / 380.7 Mohm (typical / slow_cold / fast_hot), against 585 / 614 / 412 Mohm with the 99.7 fF units. At the crossings (`signoff sim robust/crossed.toml zin --corner ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs --samples 0`) it reads 497.2, 461.3, 449.7, 590.6 and 344.9 Mohm, the last at ff 70 C with worst-case passives.
+- **The 1 Gohm stretch.** It needs C_res below 100 fF, so C_PFL must move toward (C_IN + C_X)/(G - 1), with a trim for the corners, because a PFL that returns more charge than C_IN draws turns Z_in negative. That is a later mode and is not built.
+- **Over-compensation at ss with best-case passives.** At ss_cold_bcs the held reading of Z_in (zin_held_mohm, from the demodulated OUT) is -10.6 Gohm, while the locked figure, which reads OA over whole phases, is 590.6 Mohm (the crossed run above). By the end of each phase the PFL there returns a little more charge than C_IN draws. The loop bench's differential margin with the 10 Mohm source is 50.1 deg at that crossing (`signoff sim robust/crossed.toml loop --corner ss_cold_bcs --samples 0`), and 52.3 / 53.3 / 52.2 deg at the three corners.
+
+## Core layout
+
+- **TopMetal1 shield beside the larger units.** The cmim PCell insets its TopMetal1 plate by 0.27 um at 8.1 um but by only 0.115 um at 9.05 um, so the 1.64 um VSS shields between rows stood 1.545 um from the plates and DRC failed (TM1.b). The rows are now 4.75 um apart instead of 4.5 um. The core is 25,674 um2 and passes DRC, LVS and its cres_excess row (54.8 fF against 80 fF).
+- **Pair.** The 96/1.5 um pair is drawn as before, ABBA ABBA ABBA with a dummy at each end, in 8 um fingers; the gate buses and the well follow the finger width.
 
 ## Benches and simulation
 
@@ -59,6 +80,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
 - **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
 - **Run time of the whole circuit.** The first DAC had 50 transistors a bit, 350 of the 570 in the proof, and the proof ran at about 6 minutes per simulated millisecond. The bit drivers were cut to 28 transistors; the low-side switch gate follows the high-side gate through one inverter.
+- **Polarity bench stopped during the supply ramp.** With the larger units and the new OTA the polarity bench stopped with a time step too small at 1.58 us at typical, in its 10 us supply ramp, with VDD at 0.19 V and nothing switching. Reverting either the DAC unit or the OTA, or ending the ramp at 10.01 us, let it run. A copy of the kit's PSP103 compiled with a check on each device's currents and voltages showed a rejected Newton iterate in the clock generator's delay cells and the gates after them, with nodes at tens of volts, as their inputs crossed threshold at a few hundred millivolts of supply. That copy ran through, so it did not place the stop itself. Attempts: the ramp in 0.5 us segments passed at typical and fast_hot but stopped at slow_cold at 3.72 us; steps held to 1 us or 0.5 us with one segment stopped at typical at 1.55 us, or at slow_cold at 3.68 us with the ramp ending at 10.01 us; exciting the bridge with the supply still stopped at both corners. The ramp is now written in 0.25 us segments, each corner a breakpoint, and the bench ran through at the three corners and with the ramp ending at 9.99 and 10.01 us at typical and slow_cold and at 10.01 us at fast_hot (`signoff sim signoff/altzin.toml polarity` and scratch copies). The clock generator's delay cells are to go (design review, C1).
 
 ## Whole-circuit time-step failures
 
@@ -140,9 +162,9 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 `make crossed` runs each block's short bench once at the crossings that the specification's ranges allow (robust/crossed.toml: ss 70 C 1.08 V, ff -10 C 1.32 V, ff 70 C 1.08 V, and the MOS corners against the opposite passive corner), and writes what sign-off printed into robust/benches_crossed.txt; `make robust` does the same for the proof (robust/proof_crossed.txt, robust/proof_38mv.txt).
 
 - **Pseudo-resistor charge at ff 70 C 1.08 V.** The vgbias bench drove the clipped output to 0.45 + 0.7 V = 1.15 V whatever the supply, and at 1.08 V it read 0.251 fC against 0.2. Above the supply the pseudo-resistor's drain is forward-biased into its n-well, which no output can do. The bench now stops the high side at the supply: 0.188 fC there (`signoff sim robust/crossed.toml vgbias`), and the sign-off corners, whose supply is above 1.15 V at fast_hot, are unchanged.
-- **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section; the noise row is on the pending list.
+- **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section. With the larger units and the 96/1.5 um pair, 110.7 and 107.4 (`signoff sim robust/crossed.toml noise --corner ff_hot_low,ff_hot_wcs --samples 0`).
 - robust/benches_crossed.txt is from a rerun of `make crossed` with both bench changes: vgbias reads 0.188 fC at ff 70 C 1.08 V, and the comparator's three samples a crossing take the bench clock.
-- Every other short bench met its rows at the crossings (that rerun; the core extracted from its layout, the other cells from their netlists, as in sign-off): zin 372.6 Mohm at worst (ff_hot_wcs), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82.1 mV (ss_cold_bcs), the comparator's offset sigma at most 1.32 mV over 3 samples (ff_hot_wcs), DAC polarity, non-overlap (22.7 ns at least, ff_cold_high) and release order (43.9 ns at least).
+- Every other short bench met its rows at the crossings (that rerun, made before the larger units and the 96/1.5 um pair; the core extracted from its layout, the other cells from their netlists, as in sign-off): zin 372.6 Mohm at worst (ff_hot_wcs; 344.9 Mohm with the present core, Input impedance), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82.1 mV (ss_cold_bcs), the comparator's offset sigma at most 1.32 mV over 3 samples (ff_hot_wcs), DAC polarity, non-overlap (22.7 ns at least, ff_cold_high) and release order (43.9 ns at least).
 
 ## Comparator timing
 
