@@ -80,7 +80,7 @@ The PFL leaves C_res = C_IN + C_X - (G - 1) C_PFL + (G + 1) C_s - (G - 1) C_o (a
 - **Port names reused inside cells.** ngspice ignores case, so internal nets such as `ph1b` and `park` in the clock generator and the DAC were shorted to ports; the phases stuck and the supply drew 159 uA. Every internal net was renamed.
 - **Charge from a measured integral.** In the DAC bench `.meas integ` of a source current moved by several percent with reltol and the integration method. The bench copies each current onto 1 pF with an F element instead, which the simulator integrates as it integrates the array.
 - **Run time of the whole circuit.** The first DAC had 50 transistors a bit, 350 of the 570 in the proof, and the proof ran at about 6 minutes per simulated millisecond. The bit drivers were cut to 28 transistors; the low-side switch gate follows the high-side gate through one inverter.
-- **Polarity bench stopped during the supply ramp.** With the larger units and the new OTA the polarity bench stopped with a time step too small at 1.58 us at typical, in its 10 us supply ramp, with VDD at 0.19 V and nothing switching. Reverting either the DAC unit or the OTA, or ending the ramp at 10.01 us, let it run. A copy of the kit's PSP103 compiled with a check on each device's currents and voltages showed a rejected Newton iterate in the clock generator's delay cells and the gates after them, with nodes at tens of volts, as their inputs crossed threshold at a few hundred millivolts of supply. That copy ran through, so it did not place the stop itself. Attempts: the ramp in 0.5 us segments passed at typical and fast_hot but stopped at slow_cold at 3.72 us; steps held to 1 us or 0.5 us with one segment stopped at typical at 1.55 us, or at slow_cold at 3.68 us with the ramp ending at 10.01 us; exciting the bridge with the supply still stopped at both corners. The ramp is now written in 0.25 us segments, each corner a breakpoint, and the bench ran through at the three corners and with the ramp ending at 9.99 and 10.01 us at typical and slow_cold and at 10.01 us at fast_hot (`signoff sim signoff/altzin.toml polarity` and scratch copies). The clock generator's delay cells are to go (design review, C1).
+- **Polarity bench stopped during the supply ramp.** With the larger units and the new OTA the polarity bench stopped with a time step too small at 1.58 us at typical, in its 10 us supply ramp, with VDD at 0.19 V and nothing switching. Reverting either the DAC unit or the OTA, or ending the ramp at 10.01 us, let it run. A copy of the kit's PSP103 compiled with a check on each device's currents and voltages showed a rejected Newton iterate in the clock generator's long-channel break-before-make inverters (altzin_clkgen_slow) and the gates after them, with nodes at tens of volts, as their inputs crossed threshold at a few hundred millivolts of supply. That copy ran through, so it did not place the stop itself. Attempts: the ramp in 0.5 us segments passed at typical and fast_hot but stopped at slow_cold at 3.72 us; steps held to 1 us or 0.5 us with one segment stopped at typical at 1.55 us, or at slow_cold at 3.68 us with the ramp ending at 10.01 us; exciting the bridge with the supply still stopped at both corners. The ramp is now written in 0.25 us segments, each corner a breakpoint, and the bench ran through at the three corners and with the ramp ending at 9.99 and 10.01 us at typical and slow_cold and at 10.01 us at fast_hot (`signoff sim signoff/altzin.toml polarity` and scratch copies).
 
 ## Whole-circuit time-step failures
 
