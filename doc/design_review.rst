@@ -27,8 +27,8 @@ other cells from their netlists.
      - blocking
      - Neutral reset: all four chopper switches on (XP and XN at the bridge
        midpoint), every DAC unit parked at vcall, C_FB shorted. RST falls at a
-       mid-phase edge; the C_FB switches open at least 20 ns before the chopper
-       and the DAC resume.
+       mid-phase edge; PARK, which releases the chopper and the DAC, falls only
+       after the driven RST has fallen and two slow gate stages have passed.
      - ``proof``: ``settle_diff_mv`` and the final codes; ``clkgen``:
        ``park_delay_ns`` (project row)
    * - R2
@@ -38,10 +38,9 @@ other cells from their netlists.
      - Track-and-hold demodulator, tracking in the second half of each phase;
        comparator at 75 us.
      - ``proof``: ``held_error_pct`` (project row); ``loop`` with the
-       demodulator tracking and holding. Met at 0.098% at slow_cold, but the
-       figure moves between 0.080% and 0.104% with the circuit's state (the
-       step of OUT as the demodulator goes to hold; design notes), so its
-       margin there is not dependable
+       demodulator tracking and holding. With the clock path of C4 below the
+       step of OUT as the demodulator goes to hold no longer follows the
+       chopper, and the row has its margin at every corner
    * - R3
      - A DAC that adds while DEC = 1 keeps the bit runs the search to code 127
        or 0.

@@ -25,6 +25,7 @@ for pair in 0.0331,-0.0257 0.0189,-0.0364 0.0062,-0.0118 0.0395,-0.0043 0.0382,-
 done
 
 runs+=("pulse_clock|robust/sweep.toml proof_pulse --corner typical")
+runs+=("pulse_clock_default_chgtol|robust/sweep.toml proof_pulse_default --corner typical")
 
 printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -d '\n' -n 1 bash -c '
   name=${0%%|*}

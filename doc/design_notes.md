@@ -130,24 +130,19 @@ Every event in the clock generator now follows a CLK edge through gates with edg
 - **TRK and TRKB together.** TRKB came from TRK_D through one driver and TRK through an inverter and a driver, so at slow_cold TRKB rose 0.3 ns before TRK fell. In that gap the PMOS track devices' gate edge pushed MP and TP up by 0.28 V while the NMOS still conducted, and OUT stepped by -0.27 mV at a 158 mV level (a run of the polarity deck saving the demodulator's nodes at slow_cold, schematic). An always-on transmission gate in place of the inverter on the TRKB side gives both the same two stages: the step fell to -0.10 mV at slow_cold and +0.05 mV at fast_hot at 160 mV.
 - **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
 - **Comparator on the tracked node.** The held OUT at fast_hot drooped by 0.42 mV in 49 us at a 163 mV level, 0.26%, with the comparator's 24 um2 input gates on OUT; with the comparator left out the droop was 0.012 mV. The comparator now reads DEMP and DEMN, the demodulator's nodes ahead of the track switches, which OA drives and which equal OUT while the demodulator tracks, where the comparator decides. Its gate current no longer loads the held OUT.
-- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. Every bench that ramps the supply now takes it from bench/supply.inc in 0.5 us segments, whose corners are breakpoints, and those runs finish. The waveform is the same 10 us ramp.
+- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. Every bench that ramps the supply now takes it from bench/supply.inc in 0.25 us segments, whose corners are breakpoints. The waveform is the same 10 us ramp.
 - **Figures.** The proof (`signoff sim signoff/altzin.toml proof --samples 0`, extracted core, the shorter record and the charge floor of "Run time of the proof") gives held-output errors of 0.0095 / 0.053 / 0.059% (typical / slow_cold / fast_hot), gain 31.874 / 31.905 / 31.587 and offsets of at most 624 / 713 / 509 uV, with codes 119 and 7 at every corner. With the default charge floor the same circuit read 0.023 / 0.041 / 0.037%.
 
 ## Run time of the proof
 
-The locked gain and offset rows run the proof at three corners with five mismatch samples each, plus the nominal runs: 18 proofs a sign-off.
+The locked gain and offset rows run the proof at three corners with five mismatch samples each, plus the nominal runs: 18 proofs a sign-off, each single-threaded. With eight runs sharing the eight cores a time point costs about 16 ms, against about 14 ms with a few runs.
 
-- **Points.** A proof of the earlier 4.74 ms took 65,000 to 66,500 time points (`signoff sim` of `proof` at the three corners), about 16 minutes each with three runs sharing the machine, and 68,354 at typical with the flat points before each edge. In a run saved from 850 to 1100 us (the first search), 46% of the points lie from 50 ns before to 250 ns after a rising CLK edge, 37% from 50 ns before to 100 ns after a falling one, and 17% elsewhere. The edges switch the clock generator, the logic's outputs, the DAC and the choppers; the flat breakpoints after each edge cost a few points each.
-- **Points of the present proof.** A typical proof of 5.34 ms takes 96,558 time points, 76,779 of them accepted (`rusage` in a scratch copy of the deck, extracted core), and 90% of its CPU time is device evaluation, about three Newton iterations a point. In a run saved over the first 900 us, 12% of the accepted points lie in the 20 ns of a rising CLK edge, 36% in the 180 ns after it, 21% in the 20 ns of a falling edge (where the gates that CLK drives through their threshold take steps of about 30 ps) and 7% in the 80 ns after it. In a CLK period with nothing else to do, about a quarter of the points went to the comparator clock's two RC delay cells and the inverter on their slow ramp, which switched at every edge (see "A comparator clock from edges the bench marks").
-- **Maximum step 2 us.** The proof's steps are held to 0.5 us (tran's step). With 2 us (scratch copy of the deck, `signoff sim` at typical, extracted core) the typical proof took 90,095 points against 96,558, and the held-output error moved from 0.028% to 0.037%; too little gain for a new draw of the 18 runs' steps. Not kept.
-- **Comparator clocked only in the search.** Outside the seven search phases the comparator and its self-timed latch stand still.
-- **Truncation tolerance 7.** About a quarter faster, but a latch changed state in one step (above); withdrawn.
-- **reltol 1e-3 in the proof deck.** With the project's 1e-4 replaced by 1e-3 in the proof alone, the typical run stopped with a time step too small at 3.8304 ms (as printed), at or within 30 ns of the start of a rising edge at the end of the second search, the kind of stop that the flat points before each edge now prevent. With those points the typical proof finished with about a third fewer time points (gain 31.849, offsets 647.5 and 59.4 uV), but fast_hot stopped 20 ns into a falling edge at 1.755 ms (with the re-centring reset). Withdrawn.
-- **Charge floor of the truncation error, chgtol 1e-13 (default 1e-14).** It loosens the steps of the logic-sized gates, whose charges are a few fC, and leaves the pF capacitors on reltol: 47,228 time points at typical against 68,354, with gain and offsets within 0.01% and 9 uV, and three scratch proofs (typical, fast_hot sample 2, ff 1.32 V -10 C) finished. In a `signoff sim` of all 18 proofs, stopped by hand once it was clear, six of the 13 runs that had ended stopped with a time step too small, five during the supply ramp (1.99 to 3.86 us) and one 1.3 us after the first EN edge (41.3 us); the other five were not run to their end. With reltol 1e-3 as well, half the points, but fast_hot sample 2 stopped 60 ns after a rising edge at 3.58 ms. Withdrawn.
-- **chgtol 1e-13 with the power-up and EN stops mended in the bench.** Runs of the 18 sign-off decks cut to 70 us showed where the stops above came from: with one supply segment five stopped between 1.99 and 3.86 us; with the 10 us supply ramp written in 0.5 us segments none did, and only slow_cold sample 4 still stopped, at 41.28 us, where the bias block's start-up loop turned on in steps of 50 ns; flat points every 50 ns for 10 us after each EN rise were added for that. The whole proofs (`signoff sim signoff/altzin.toml proof --samples 5` and the crossed corners of robust/crossed.toml on scratch copies of the deck, extracted core, with the record cut as in the next item) then took about half the CPU time, 10.5 minutes at typical against about 20, but of the 11 runs that ended before the run was stopped by hand, five stopped 30 to 80 ns after a rising CLK edge, as a delay cell's slow ramp released a switching event (above): three at chop edges, where the non-overlap delay turns the chopper's next phase on (typical samples 1, 2 and 5, at 0.780, 1.680 and 3.330 ms), and two at mid-phase edges in a search, where the comparator's delayed clock resets it (ff 1.32 V -10 C at 1.630 ms, the +-38.2 mV case at 1.530 ms). The looser steps also moved a last-bit decision: the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 16 uV). With the comparator clocked from the logic (above) and the full record, fast_hot stopped 10 ns after a falling edge at 1.455 ms, where the comparator then evaluated, and typical sample 4 32 ns after a chop edge in the reset step at 0.580 ms, before any run had finished. Withdrawn both times, with the supply segments and the EN points, which served only this tolerance: the steps through these switching events need the tighter charge floor.
-- **A shorter record.** With the +-10 mV steps after the second calibration only, and the second calibration 0.6 ms earlier, the proof simulates 4.74 ms instead of 5.34. In `signoff sim` runs of that scratch deck (extracted core), none of the nine runs that ended before the trial was stopped (the three nominal corners, typical samples 1 to 3, two crossed corners and the +-38.2 mV case) stopped, the typical figures stayed within 0.01% and 1 uV, and the +-38.2 mV case ran to the end, but the held-output error after the second calibration read 0.1028% at slow_cold against the row's 0.1%. Measuring it after the first calibration only would have dropped the worse of the two measurements (0.0977% against 0.0802% in the landed record), so the record stays whole. Withdrawn.
-- **Where that leaves the proof.** Every attempt to loosen a tolerance traded run time for stops, and a stop leaves the gain and offset rows without a figure. The proof keeps the project's tolerances, and with the re-centring reset it simulates 5.34 ms instead of 4.74.
-- **Fewer breakpoints.** The clock grid is the sparsest that passed the stand-in runs (five segments an edge, flat points 10 ns and 8 ns apart).
+- **Where the points go.** In the first 1.3 ms of a typical proof with the clock path timed from CLK edges (a scratch run saving every time point, extracted core), a CLK period takes 400 to 500 points: 120 to 140 in the 15 ns after the logic answers (30 to 45 ns after the edge, the bridges' 3 ns edges and the gate cascades behind them), 30 to 55 on the CLK ramp itself, 50 to 95 at the falling edge, about 50 on the flat points after a rising edge, and 50 to 100 in the quiet halves at the 0.5 us maximum step. Before the clock path changed, a typical 5.34 ms proof took 76,779 accepted points, and a quarter of a quiet CLK period's points went to the RC delay cells' slow ramps.
+- **Earlier attempts** (each with the RC-delay clock path, all withdrawn): truncation tolerance 7 (a latch changed state in one step, above); reltol 1e-3 (a third fewer points, but fast_hot stopped at 1.755 ms); chgtol 1e-13 (half the CPU time once the bench's supply ramp had breakpoints, but five of 11 runs stopped on the delay cells' slow ramps, and the comparator clock timed by the logic alone did not cure the chop-edge stops); a maximum step of 2 us (7% fewer points).
+- **A shorter record (kept).** The +-10 mV steps follow the second calibration only, and the first one holds its bridge for 300 us, for its offset, which is read with the second calibration's gain. The proof simulates 4.74 ms instead of 5.34. It had been withdrawn because the held-output error was then measured after one calibration only while it sat at its limit at slow_cold; with the clock path below it has margin. `scripts/proof_figures.py` takes a calibration with one bridge level or three, with known-answer tests of both.
+- **chgtol 1e-13 in the proof deck (kept).** With the clock path timed from CLK edges the proof took 39,313 / 39,206 / 39,370 accepted points against 56,973 / 56,867 / 56,105 at the default 1e-14 (typical / slow_cold / fast_hot, `signoff sim` of the scratch deck, extracted core), 12 against 17.5 minutes with seven runs on the machine. The figures it moved: gain +0.007, +0.010 and +0.012 V/V; held-output error 0.023 / 0.041 / 0.037% to 0.0095 / 0.053 / 0.059%; the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 12 uV, a residue within one step of a code boundary); the other codes and offsets within 10 uV. It needs the supply ramp in segments (bench/supply.inc) and the bench clock's breakpoints: with an ordinary PULSE clock at this floor the comparator's SR latch changed state in single steps across CLK ramps, and the search went wrong (robust/proof_sweep.txt), while the same PULSE proof at the default floor calibrated correctly. The other benches keep the default.
+- **Maximum step 2 us, with the flat points after a rising edge ended at 80 ns (withdrawn).** The typical proof (5.34 ms record) took 54,069 points against 63,739 with gain and offsets within 0.01% and 2 uV, but the held-output error moved from 0.015 to 0.048%: the whole-period average integrates OUT on the simulator's points, and at 2 us steps through the track window the figure loses its resolution.
+- **The comparator bench** sweeps +-5 mV instead of +-10 mV, 42 decisions instead of 82; the 20 samples' sigma at typical is 1.36 mV, so the range covers more than three and a half sigma.
 
 Each bench's cost in the last sign-off run of a clean clone (commit 60be29f, the same circuit and benches as the commit with the re-centring reset; `bash .ci/run`, eight runs at a time on eight cores, with nothing else running), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
 
