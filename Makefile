@@ -11,7 +11,7 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof flow signoff layout robust crossed clean
+.PHONY: build setup test proof flow signoff layout robust crossed model-records clean
 
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -68,6 +68,11 @@ crossed: build layout
 	-signoff sim robust/crossed.toml $(SHORT_BENCHES) --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed -j $(JOBS) > $(BUILD)/crossed.txt 2>&1
 	-signoff sim robust/crossed.toml comp --corner $(CROSSED) --samples 3 --out $(BUILD)/crossed-comp -j $(JOBS) > $(BUILD)/crossed-comp.txt 2>&1
 	cat $(BUILD)/crossed.txt $(BUILD)/crossed-comp.txt > robust/benches_crossed.txt
+
+# The model bench at the three corners, outside CI, with each corner's offset
+# sweep and loading table, into model/records/.
+model-records: build layout
+	model/records.sh
 
 # Run vlnggen in its own empty folder, because it refuses to run beside a
 # stray inputs.h. It names the library after the first .v argument, so the
