@@ -23,9 +23,11 @@ vcall vcall 0 {vcall}
 
 * INPUT SOURCES
 * An F element copies each source current onto 1 pF, so v(qinp) and v(qinn) read the
-* delivered charge in pC.
-vinp inp_src 0 pwl(0 {vexc/2+vshort/2} 210u {vexc/2+vshort/2} 211u {vexc/2+vin/2} 400u {vexc/2+vin/2} 401u {vexc/2-vin/2})
-vinn inn_src 0 pwl(0 {vexc/2-vshort/2} 210u {vexc/2-vshort/2} 211u {vexc/2-vin/2} 400u {vexc/2-vin/2} 401u {vexc/2+vin/2})
+* delivered charge in pC. The meters start from zero: in an operating point the
+* chip's leakage into the teraohm puts them at hundreds of volts at fast_hot,
+* where the operating point then failed.
+vinp inp_src 0 pwl(0 {vexc/2+vshort/2} 204u {vexc/2+vshort/2} 205u {vexc/2+vin/2} 400u {vexc/2+vin/2} 401u {vexc/2-vin/2})
+vinn inn_src 0 pwl(0 {vexc/2-vshort/2} 204u {vexc/2-vshort/2} 205u {vexc/2-vin/2} 400u {vexc/2-vin/2} 401u {vexc/2+vin/2})
 vminp inp_src inp 0
 vminn inn_src inn 0
 finp 0 qinp vminp 1
@@ -34,6 +36,7 @@ rqinp qinp 0 1t
 finn 0 qinn vminn 1
 cqinn qinn 0 1p
 rqinn qinn 0 1t
+.ic v(qinp)=0 v(qinn)=0
 
 * HELD NODES
 * VG and OA at the output common level, the pair's tail and drains near their

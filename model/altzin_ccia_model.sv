@@ -40,6 +40,7 @@ module altzin_ccia_model (
   real inject_phase1;       // charge the chopper puts into X entering phase 1
   real inject_phase2;       // same, entering phase 2
   real short_ohm;           // INP to INN through the parked chopper
+  real input_conductance;   // DC conductance at each X, from the chopper run's leakage
 
   // Derived from the above at load
   real c_dac;               // the 127 units on one VG
@@ -101,12 +102,13 @@ module altzin_ccia_model (
           "inject_phase1":     inject_phase1 = value;
           "inject_phase2":     inject_phase2 = value;
           "short_ohm":         short_ohm = value;
+          "input_conductance": input_conductance = value;
           default: $fatal(1, "model: unknown parameter %s in %s", name, path);
         endcase
       end else if (count != -1) $fatal(1, "model: unreadable line in %s", path);
     end
     $fclose(handle);
-    if (seen != 21) $fatal(1, "model: %0d of 21 parameters in %s", seen, path);
+    if (seen != 22) $fatal(1, "model: %0d of 22 parameters in %s", seen, path);
     if (c_in <= 0 || c_fb <= 0 || gain <= 1 || ota_gain <= gain || loop_tau <= 0 || short_ohm <= 0)
       $fatal(1, "model: a capacitance, gain, time or resistance in %s is not positive", path);
 
@@ -124,13 +126,14 @@ module altzin_ccia_model (
   endtask
 
   // DERIVED FIGURES
-  // Residual input capacitance and impedance of the settled circuit (1/(2 f C_res)).
+  // Residual input capacitance of the settled circuit, and the input impedance:
+  // 1/(2 f_chop C_res) beside the DC conductance of the two X nodes in series.
   function real c_res();
     return c_xx - gain * (pfl_coupling + c_in / ota_gain);
   endfunction
 
   function real zin_ohm(input real phase_seconds);
-    return phase_seconds / c_res();
+    return 1.0 / (c_res() / phase_seconds + 0.5 * input_conductance);
   endfunction
 
   // Bridge offset that code c nulls: C_IN x = -u at zero residue
@@ -161,11 +164,11 @@ module altzin_ccia_model (
 
   // PHASE DYNAMICS
   // Between events the bridge node b (with X on it) and OA obey, per side,
-  //   d/dt [C_sens b + C_xx b - s C_IN g + s k a] = (e - b) / R_p
+  //   d/dt [C_sens b + C_xx b - s C_IN g + s k a] = (e - b) / R_p - G_x b
   //   tau_o da/dt = -A (g - g_os) - a
   //   C_sigma g = Q_vg + s C_IN b + C_FB' a + s U
-  // with s the chop polarity, U half the DAC's charge swing and C_FB' the
-  // feedback that the settled gain implies. Eliminating g leaves a linear pair
+  // with s the chop polarity, U half the DAC's charge swing, G_x the DC
+  // conductance at each X and C_FB' the feedback that the settled gain implies. Eliminating g leaves a linear pair
   // in (b, a), solved exactly over each interval.
   function real dac_half(input integer c);
     return 0.5 * dac_charge(c);
@@ -249,7 +252,7 @@ module altzin_ccia_model (
     end
 
     r   = 0.5 * source_now;
-    m11 = -1.0 / (r * (sensor_now + c_step)) - polarity * pfl_step * m21 / (sensor_now + c_step);
+    m11 = -(1.0 / r + input_conductance) / (sensor_now + c_step) - polarity * pfl_step * m21 / (sensor_now + c_step);
     m12 = -polarity * pfl_step * m22 / (sensor_now + c_step);
     f1  = emf_now / (r * (sensor_now + c_step)) - polarity * pfl_step * f2 / (sensor_now + c_step);
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The model bench at the three locked corners, outside sign-off, two at a time.
-# What sign-off printed, failures included, and each corner's offset sweep and
-# loading table go to model/records/.
+# What sign-off printed, failures included, every figure of each run, and each
+# corner's offset sweep and loading table go to model/records/.
 set -u
 cd "$(dirname "$0")/.."
 out=build/model-records
@@ -16,6 +16,7 @@ for corner in typical slow_cold fast_hot; do
   echo "== $corner: signoff sim signoff/altzin.toml model --corner $corner"
   cat "$out/$corner.txt"
   run="$out/$corner/spec/model/$corner"
+  grep ' = ' "$run/command.log" 2>/dev/null
   for table in model_sweep model_loading; do
     target=model/records/${corner}_${table#model_}.txt
     if [ -s "$run/$table.txt" ]; then

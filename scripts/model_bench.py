@@ -77,7 +77,7 @@ def transistor_runs(folder, header, netlist_path, swing):
     parameters = {**capacitance, **dac}
     parameters["c_switch"] = chopper["c_xx"] - (capacitance["c_in"] + capacitance["c_x"] + capacitance["c_pfl"]
                                                 + capacitance["c_same"] + capacitance["c_opposite"])
-    for name in ("inject_phase1", "inject_phase2", "short_ohm"):
+    for name in ("inject_phase1", "inject_phase2", "short_ohm", "input_conductance"):
         parameters[name] = chopper[name]
     gains = mp.gain_figures(rig["near"])
     for name in ("gain", "ota_gain", "loop_tau", "oa_offset", "track_gain"):
@@ -224,6 +224,7 @@ def figures(transistor, model, static_zin, sweep, sweep_seconds, loading):
     found["inject_phase1_fc"] = 1e15 * parameters["inject_phase1"]
     found["inject_phase2_fc"] = 1e15 * parameters["inject_phase2"]
     found["short_kohm"] = parameters["short_ohm"] / 1e3
+    found["input_conductance_ns"] = 1e9 * parameters["input_conductance"]
     for name, seconds in transistor["seconds"].items():
         found[f"cpu_{name}_s"] = seconds
     return found

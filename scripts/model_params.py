@@ -12,12 +12,14 @@ MODEL_PARAMETERS = (
     "c_in", "c_fb", "c_pfl", "c_x", "c_same", "c_opposite", "c_switch", "c_vg",
     "dac_unit", "dac_swing", "dac_offset_charge",
     "gain", "ota_gain", "loop_tau", "oa_offset", "track_gain", "out_offset",
-    "comparator_offset", "inject_phase1", "inject_phase2", "short_ohm",
+    "comparator_offset", "inject_phase1", "inject_phase2", "short_ohm", "input_conductance",
 )
 
 SETTLED_LEAD = 1.5e-6     # settled values are read this long before a chop edge
 CHARGE_BEFORE = 1e-6      # charge meters are read this long before a chop edge
 CHARGE_AFTER = 10e-6      # and this long after it
+LEAK_BEFORE = (-40e-6, -2e-6)   # quiet spans either side of an edge, for the leakage
+LEAK_AFTER = (20e-6, 45e-6)
 
 
 # NETLIST
@@ -113,11 +115,19 @@ def chop_edges(time, phase):
     return [(float(time[index]), int(round(phase[index]))) for index in change]
 
 
+def leakage(time, charge, span):
+    start, stop = span
+    return (value_at(time, charge, stop) - value_at(time, charge, start)) / (stop - start)
+
+
 def chopper_figures(data, short_ohm):
     """Charge per chop edge at X with VG and OA held: C_xx and the injected charge per phase.
 
     At an edge into either phase the two sources deliver, as a difference,
-    2 C_xx (INP - INN) less the charge that the switches inject.
+    2 C_xx (INP - INN) less the charge that the switches inject. The steady
+    leakage of each phase, read over quiet spans before and after the edge, is
+    taken out of the charge. How that leakage differs between the inputs as the
+    input swings gives the DC conductance at each X.
     """
     time = data["time"]
     released = time[np.flatnonzero(data["both"] < 0.5)]
@@ -125,13 +135,21 @@ def chopper_figures(data, short_ohm):
         raise BadWaveform("the chopper never leaves reset")
     edges = [(edge, phase) for edge, phase in chop_edges(time, data["phase"]) if edge > released[0]]
     fits = {}
+    swings, differences = [], []
     for phase in (1, 2):
         levels, charges = [], []
         for edge, new_phase in edges:
-            if new_phase != phase or edge + CHARGE_AFTER > time[-1]:
+            if new_phase != phase or edge + LEAK_AFTER[1] > time[-1] or edge + LEAK_BEFORE[0] < released[0]:
                 continue
-            delivered = [value_at(time, data[name], edge + CHARGE_AFTER) - value_at(time, data[name], edge - CHARGE_BEFORE)
-                         for name in ("v(qinp)", "v(qinn)")]
+            delivered, leaking = [], []
+            for name in ("v(qinp)", "v(qinn)"):
+                step = value_at(time, data[name], edge + CHARGE_AFTER) - value_at(time, data[name], edge - CHARGE_BEFORE)
+                before = leakage(time, data[name], [edge + offset for offset in LEAK_BEFORE])
+                after = leakage(time, data[name], [edge + offset for offset in LEAK_AFTER])
+                delivered.append(step - before * CHARGE_BEFORE - after * CHARGE_AFTER)
+                leaking.append(after)
+            swings.append(value_at(time, data["bridge"], edge + LEAK_AFTER[1]))
+            differences.append((leaking[0] - leaking[1]) * 1e-12)
             charges.append((delivered[0] - delivered[1]) * 1e-12)
             levels.append(value_at(time, data["bridge"], edge - CHARGE_BEFORE))
         if len(levels) < 2 or np.ptp(levels) < 1e-3:
@@ -140,7 +158,9 @@ def chopper_figures(data, short_ohm):
         fits[phase] = (0.5 * slope, -intercept)
     if short_ohm <= 0 or not math.isfinite(short_ohm):
         raise BadWaveform(f"the parked chopper's resistance reads {short_ohm}")
+    conductance = np.polyfit(swings, differences, 1)[0]
     return {
+        "input_conductance": conductance,
         "c_xx_phase1": fits[1][0],
         "c_xx_phase2": fits[2][0],
         "c_xx": 0.5 * (fits[1][0] + fits[2][0]),

@@ -38,10 +38,19 @@ def test_model_gain_and_impedance(tmp_path):
     assert mp.zin_ohm(near, far, 10e6) == pytest.approx(static - 10e6, rel=1e-4)
 
 
+def test_model_input_conductance(tmp_path):
+    # A DC conductance of 2 nS at each X sits beside 1/(2 f_chop C_res) as 1 GOhm.
+    case = tmp_path / "leaky.params"
+    case.write_text(PARAMETERS.read_text().replace("input_conductance 0.0", "input_conductance 2e-9"))
+    _, static = rig(tmp_path, "near.txt", 0, case)
+    c_res = (4000 + 60 + 127) * 1e-15 - 32 * (127e-15 + 4e-12 / 1e6)
+    assert static == pytest.approx(1 / (c_res / 100e-6 + 1e-9), rel=1e-6)
+
+
 def test_model_without_parameters_fails(tmp_path):
     broken = tmp_path / "broken.params"
     broken.write_text("\n".join(line for line in PARAMETERS.read_text().splitlines() if not line.startswith("gain")))
-    with pytest.raises(AssertionError, match="20 of 21 parameters"):
+    with pytest.raises(AssertionError, match="21 of 22 parameters"):
         rig(tmp_path, "near.txt", 0, broken)
 
 

@@ -82,8 +82,13 @@ def test_garbled_size_fails():
 
 # CHOPPER RUN
 
-def chopper_run(c_xx=3.4e-12, inject=(0.2e-15, -0.3e-15), levels=(10e-3, -10e-3)):
-    """Charge meters of the chopper deck: reset to 200 us, edges every 100 us from 250 us."""
+def chopper_run(c_xx=3.4e-12, inject=(0.2e-15, -0.3e-15), levels=(10e-3, -10e-3), leak=(0.0, 0.0), conductance=0.0):
+    """Charge meters of the chopper deck: reset to 200 us, edges every 100 us from 250 us.
+
+    leak is the current out of INP in phase 1 and in phase 2; INN leaks the other
+    way round. conductance draws a further current into each input, its half of
+    the differential level times the conductance.
+    """
     time = np.arange(0, 600e-6, 0.1e-6)
     phase = np.where(((time - 50e-6) // 100e-6).astype(int) % 2 == 0, 1.0, 2.0)
     both = (time < 200.1e-6).astype(float)
@@ -97,6 +102,9 @@ def chopper_run(c_xx=3.4e-12, inject=(0.2e-15, -0.3e-15), levels=(10e-3, -10e-3)
         step = time >= edge
         qinp += step * (c_xx * level - inject[new_phase - 1] / 2) * 1e12
         qinn += step * (-c_xx * level + inject[new_phase - 1] / 2) * 1e12
+    step = np.diff(time, prepend=0.0) * (time > 200.1e-6)
+    qinp -= np.cumsum(step * (np.where(phase == 1, leak[0], leak[1]) - conductance * bridge / 2)) * 1e12
+    qinn -= np.cumsum(step * (np.where(phase == 1, leak[1], leak[0]) + conductance * bridge / 2)) * 1e12
     return {"time": time, "v(qinp)": qinp, "v(qinn)": qinn, "phase": phase, "both": both, "bridge": bridge}
 
 
@@ -105,6 +113,23 @@ def test_chopper_known_answer():
     assert found["c_xx"] == pytest.approx(3.4e-12, rel=1e-6)
     assert found["inject_phase1"] == pytest.approx(0.2e-15, rel=1e-4)
     assert found["inject_phase2"] == pytest.approx(-0.3e-15, rel=1e-4)
+
+
+def test_chopper_leakage_taken_out():
+    # 140 and 150 pA alternating between the sides move 0.15 fC over a charge window.
+    found = mp.chopper_figures(chopper_run(leak=(140e-12, 150e-12)), 2.5e3)
+    assert found["c_xx"] == pytest.approx(3.4e-12, rel=1e-5)
+    assert found["inject_phase1"] == pytest.approx(0.2e-15, rel=2e-3)
+    assert found["inject_phase2"] == pytest.approx(-0.3e-15, rel=2e-3)
+
+
+def test_chopper_input_conductance():
+    found = mp.chopper_figures(chopper_run(leak=(140e-12, 150e-12), conductance=1.4e-9), 2.5e3)
+    assert found["input_conductance"] == pytest.approx(1.4e-9, rel=1e-3)
+    assert found["c_xx"] == pytest.approx(3.4e-12, rel=1e-5)
+    assert found["inject_phase1"] == pytest.approx(0.2e-15, rel=2e-3)
+    assert mp.chopper_figures(chopper_run(levels=(-10e-3, 10e-3), conductance=1.4e-9), 2.5e3)[
+        "input_conductance"] == pytest.approx(1.4e-9, rel=1e-3)
 
 
 def test_chopper_levels_in_either_order():
@@ -235,7 +260,7 @@ def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "model.params"
     mp.write_parameters(path, parameters())
     lines = path.read_text().splitlines()
-    assert len(lines) == len(mp.MODEL_PARAMETERS) == 21
+    assert len(lines) == len(mp.MODEL_PARAMETERS) == 22
     assert lines[0].split()[0] == "c_in" and float(lines[0].split()[1]) == 1.0
 
 

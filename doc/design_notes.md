@@ -163,14 +163,16 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 
 ## Real-number model
 
-The figures below come from the `model` bench at typical (`signoff sim signoff/altzin.toml model --corner typical`), whose transistor runs simulate the extracted core and every other cell from its netlist, unless an entry names a scratch run.
+The figures below come from the `model` bench (`signoff sim signoff/altzin.toml model --corner typical`, or `make model-records` for all three corners), whose transistor runs simulate the extracted core and every other cell from its netlist, unless an entry names a scratch run.
 
-- **Impedance from the settled charge alone.** The first form of the model moved X and OA straight to their settled values at each edge. Its impedance, a phase over the settled C_res, reads 713.8 Mohm, against 595.3 Mohm for the transistors as the zin bench reads them (whole-phase means of OA times the chop polarity with 1 ohm and 10 Mohm sources). In a 1.25 ms scratch run of the rig the bridge's own charge over a phase gave 148 fF (676 Mohm) against the model's settled 140 fF, so most of the gap was in the reading: with the 10 Mohm source the loop settles more slowly (design review R5), and the transistors' bridge fell to -9.8 mV at an edge, overshot to +14.2 mV 20 us later and settled by about 60 us, while OA overshot from -0.31 to -0.38 V. The model now carries the bridge node with X and a first-order OTA between events, solved exactly over each interval, and reads 626.8 Mohm, 5.3% above the transistors, with the far run's shape (-9.5 mV after the edge, +14.1 mV at 12 us, OA to -0.377 V).
-- **Chopper capacitance at X.** The netlist's capacitors at X add up to 3386 fF a side; the chopper run, with VG and OA held, reads 3407.6 fF from the charge at its edges. The model carries the 21.6 fF of the switches as C_sw. The charge that the switches inject alternates between +0.22 and -0.22 fC from one phase to the next.
+- **Impedance from the settled charge alone.** The first form of the model moved X and OA straight to their settled values at each edge. Its impedance, a phase over the settled C_res, read 713.8 Mohm, against 595.3 Mohm for the transistors as the zin bench reads them (whole-phase means of OA times the chop polarity with 1 ohm and 10 Mohm sources). In a 1.25 ms scratch run of the rig the bridge's own charge over a phase gave 148 fF (676 Mohm) against the model's settled 140 fF, so most of the gap was in the reading: with the 10 Mohm source the loop settles more slowly (design review R5), and the transistors' bridge fell to -9.8 mV at an edge, overshot to +14.2 mV 20 us later and settled by about 60 us, while OA overshot from -0.31 to -0.38 V. The model now carries the bridge node with X and a first-order OTA between events, solved exactly over each interval. It then read 626.8 Mohm, 5.3% above the transistors, with the far run's shape (-9.5 mV after the edge, +14.1 mV at 12 us, OA to -0.377 V).
+- **Chopper leakage at X.** At fast_hot the chopper run's second operating point failed (gmin and source stepping, then the transient operating point), with the trouble at a charge meter: the chip's leakage into the meter's teraohm sets it at hundreds of volts. The meters now start from zero at the transient's first point. The run then showed each input drawing a steady 136 pA at +5 mV and 150 pA at -5 mV, which moved the charge read at an edge by 0.15 fC; the leakage is read over quiet spans either side of each edge and taken out. Its change with the input is a DC conductance at each X, 1.42 nS at fast_hot (1.41 Gohm across the inputs) and 0.17 nS at typical, which the model now carries. With it the model reads 599.4 Mohm against the transistors' 595.3 at typical (0.7%), 603.9 against 614.4 at slow_cold (1.7%) and 417.0 against 412.7 at fast_hot (1.0%). At fast_hot that leakage alone costs a bare bridge of 5 Mohm arms 0.35% of gain.
+- **Chopper capacitance at X.** The netlist's capacitors at X add up to 3386 fF a side; the chopper run, with VG and OA held, reads 3407 fF from the charge at its edges. The model carries the 20.7 fF of the switches as C_sw. The charge that the switches inject alternates between +0.22 and -0.22 fC from one phase to the next.
 - **OTA gain from the virtual ground.** Taken from the gain's shortfall against C_IN/C_FB (31.888 against 32.07) with the wiring and the DAC on VG, the OTA gain comes out near 7,900; the VG swing in the 1 ohm rig run gives 27,800. The rest of the shortfall is about 0.4 fF of feedback that the netlist's C_FB lacks, from the pseudo-resistors and the reset switches. The model takes A from the VG swing and the feedback from the gain.
-- **Capacitance at VG.** The step of VG at a chop edge in a scratch rig run puts C_Σ near 5.5 pF, against the 4.41 pF that the netlist's wiring, C_IN, C_FB and the DAC give; the rest is MOS gate capacitance, which the model doesn't count. A stand-alone Python integration of the same two equations (not kept) moved the impedance reading by 0.07% for the missing 1.1 pF with the present loop, but by 9% with a loop four times slower.
+- **Capacitance at VG.** The step of VG at a chop edge in a scratch rig run puts C_Σ near 5.5 pF, against the 4.41 pF that the netlist's wiring, C_IN, C_FB and the DAC give; the rest is MOS gate capacitance, which the model doesn't count. A stand-alone Python integration of the same two equations (not kept) moved the impedance reading by 0.07% for the missing 1.1 pF with the present loop, and by 9% with a loop four times slower.
 - **Loading read too early.** The loading sweep first read OUT ten time constants after each change of EMF. From -10 to +10 mV that leaves 0.009% of the swing, and the 100 kohm point with 100 nF read 0.0198% against the formula's 0.0140%. At twenty time constants it reads 0.0138%.
-- **Capacitive transistor run.** A first rig run with 40 pF on 5 Mohm arms, 860 us long, read a gain loss of 13.13% (the model 13.02%), nearly all of it the bridge outputs recovering after the parked chopper had shorted them in reset. With 20 pF and eight time constants before each window, the transistors read 0.015% and the model 0.061%, at the limit of the reading. The bench now runs 40 pF for 2.21 ms, eight phases after the release and after the flip: transistors 0.258%, the model 0.296%, the model settled 0.271%, and eq. (1.4.1) of the reference thesis (section 1.4) gives 0.696% for a load that averages the chop charge.
+- **Capacitive transistor run.** A first rig run with 40 pF on 5 Mohm arms, 860 us long, read a gain loss of 13.13% (the model 13.02%), nearly all of it the bridge outputs recovering after the parked chopper had shorted them in reset. With 20 pF and eight time constants before each window, the transistors read 0.015% and the model 0.061%, at the limit of the reading. The bench now runs 40 pF for 2.21 ms, eight phases after the release and after the flip: the transistors read 0.258%, the model's replay of the run 0.335%, the model settled 0.309%, and eq. (1.4.1) of the reference thesis (section 1.4) gives 0.732% for a load that averages the chop charge.
 - **A supply-ramp edge.** The rig's phase signal switches once during the supply ramp, at 2.4 us, so the check that the model chops with the transistor rig starts at 100 us.
 - **Run time of the model in Icarus.** The first loading sweep, with 1 uF sensors and three events a phase, took 108 s for 600,000 phases; static tasks in place of automatic ones gave 99 s. The loading bench now keeps the demodulator tracking and reads OUT just before each chop edge, one event a phase, with 100 nF sensors, which still average the chop charge from 10 kohm arms up.
-- **CPU time.** The comparator bench's deck took 103 s of the model bench; its own sweep of ±5 mV in 0.25 mV steps (bench/model_comp.sp) reads the same 0.1248 mV in 47 s. The bench took 10.5 CPU minutes at typical, 7.6 of them in the three rig runs.
+- **CPU time.** The comparator bench's deck took 103 s of the model bench; its own sweep of ±5 mV in 0.25 mV steps (bench/model_comp.sp) reads the same 0.1248 mV in under 50 s. The bench took 10.5 CPU minutes at typical in its last single run, 7.6 of them in the three rig runs; in `make model-records`, two corners at a time, the typical run's ngspice decks took 633 s.
+- **A circuit fault for the model row.** The model follows a slower loop as long as it stays linear and first-order, so most slips that move its figures leave its impedance near the transistors'. Each slip below was applied to a scratch copy and the model bench run at typical, before the leakage conductance was added: the whole OTA at a quarter of its current (bias mirror m=4 left out), 0.09% (349.3 against 349.6 Mohm); the second stage at a quarter (w=2u with ng=4), 3.1%; the pair's tail at an eighth (w=2u with ng=8), 23.5%, as the OTA gain fell to 700; both Miller capacitors ten times too large (w=420u), 114%, with OA no longer settled within a phase (held gain 22.4). The last, with the widest margin, is the planted fault (tests/faults/ota_miller_width.patch).

@@ -9,17 +9,17 @@ With s = +1 in phase 1 (XP on INP) and -1 in phase 2, b the bridge output, x = s
 - The DAC puts s U(c) of charge on VG, with U(c) = Q(c)/2 and Q(c) = 2 (127 - 2c) C_u (vcalh - vcall) + Q_0. Code c therefore nulls a bridge offset of e_null(c) = -U(c)/C_IN.
 - The charge on VG, Q_VG = C_Σ g - C_IN x - C_FB' a - s U, changes only through the leakage and servo currents. C_Σ = C_IN + C_FB + 127 C_u + C_VG.
 - The OTA is first-order: τ_o da/dt = -A (g - g_os) - a.
-- The bridge node carries the sensor capacitance and, through the chopper, X: C_sens db/dt + s d/dt (C_XX x - C_IN g + k a) = (e - b)/(R/2), where R is the bridge's differential source resistance, C_XX = C_IN + C_X + C_sw + C_PFL + C_s + C_o and k = C_PFL + C_o - C_s.
+- The bridge node carries the sensor capacitance and, through the chopper, X: C_sens db/dt + s d/dt (C_XX x - C_IN g + k a) = (e - b)/(R/2) - G_x b, where R is the bridge's differential source resistance, C_XX = C_IN + C_X + C_sw + C_PFL + C_s + C_o, k = C_PFL + C_o - C_s, and G_x is the DC conductance at each X, the leakage of the chopper's devices.
 - At a chop edge the X node joins the other bridge output and the two share their charge, while VG's charge and OA stay as they were. The chopper adds its own charge q_1 or q_2 there.
 - Settled, OA is a = a_os - G s (b - e_null(c)), with G = C_IN/(C_FB' + C_Σ/A). The charge drawn from the bridge per edge is C_res times the swing at X, with
 
   C_res = C_XX - G (k + C_IN/A) = C_IN + C_X + C_sw - (G - 1) C_PFL + (G + 1) C_s - (G - 1) C_o - G C_IN/A,
 
-  and Z_in = 1/(2 f_chop C_res), which is a phase's length over C_res.
+  and Z_in = 1/(2 f_chop C_res), which is a phase's length over C_res, beside 2/G_x for the leakage.
 - In reset VG is shorted to OA, X sits at the midpoint and the DAC is parked, so at release VG keeps Q_VG = (C_Σ - C_FB') g_r whatever the chop phase (design review R1). The parked chopper shorts the bridge outputs through R_short.
 - OUT follows k_T (-s a) + OUT_0 while TRK is high and holds when it falls. DEC takes OUT > V_cmp when CMP falls.
 
-C_FB' = C_IN/G - C_Σ/A is the feedback capacitance that the settled gain implies; it exceeds the netlist's C_FB by about 0.5 fF at typical, which is the pseudo-resistors' and reset switches' share. τ_o is set so that the closed loop settles with the measured τ_L: τ_o = τ_L (1 + A C_FB'/C_Σ).
+C_FB' = C_IN/G - C_Σ/A is the feedback capacitance that the settled gain implies; it exceeds the netlist's C_FB by about 0.4 fF at typical (model bench), which is the pseudo-resistors' and reset switches' share. τ_o is set so that the closed loop settles with the measured τ_L: τ_o = τ_L (1 + A C_FB'/C_Σ).
 
 ## Parameters
 
@@ -32,6 +32,7 @@ Every parameter comes from the corner at which the model bench runs, from its ow
 | C_sw | the chopper's own capacitance at X | chopper run: C_XX from the charge at edges at +10 and -10 mV, less the netlist's part |
 | q_1, q_2 | charge the chopper injects entering each phase | chopper run, charge at the edges at zero input |
 | R_short | INP to INN through the parked chopper | chopper run, operating point in reset |
+| G_x | DC conductance at each X | chopper run: the steady input current between edges at +10 and -10 mV |
 | C_u, Q_0 | DAC unit and left-over charge | DAC bench's charge at codes 0 and 127; the code-64 charge is printed as a linearity check |
 | G, A | settled OA over the X swing, and over the VG swing | 1 ohm rig run, values just before each chop edge |
 | τ_L | first-order settling of OA after an edge | 1 ohm rig run, whole-phase mean against the settled value |
@@ -39,14 +40,33 @@ Every parameter comes from the corner at which the model bench runs, from its ow
 | k_T, OUT_0 | held OUT over settled OA, and held OUT at zero residue | 1 ohm rig run |
 | V_cmp | comparator offset | comparator sweep of ±5 mV in 0.25 mV steps |
 
-The model takes the caps of the extracted netlist by size, so the mismatch of single MIM instances in a sample run is not read. C_Σ counts the wiring and the DAC, but not the MOS gate capacitance at VG (the pair, the sinks and the switches), which the runs don't give. At typical that changes the model's impedance by under 0.1% in a stand-alone check of the two equations with 1.1 pF more at VG, but the share grows with a slower loop.
+The model takes the caps of the extracted netlist by size, so the mismatch of single MIM instances in a sample run is not read. C_Σ counts the wiring and the DAC, but not the MOS gate capacitance at VG (the pair, the sinks and the switches), about 1.1 pF at typical by the VG step in a rig run. A Python integration of the same equations (not kept) moved the impedance reading by 0.07% for it with the present loop, and by 9% with a loop four times slower.
+
+## Results
+
+From `make model-records` (model/records/), with the transistor runs on the extracted core and every other cell from its netlist, at typical / slow_cold / fast_hot:
+
+| Figure | typical / slow_cold / fast_hot | Source |
+|---|---|---|
+| Z_in as the zin bench reads it | 599.4 / 603.9 / 417.0 Mohm | model |
+| The same | 595.3 / 614.4 / 412.7 Mohm | transistors |
+| Difference (zin_error_pct, the model_zin row at typical) | 0.69 / 1.71 / 1.04% | |
+| 1/(2 f_chop C_res) beside 2/G_x | 677.8 / 696.3 / 452.0 Mohm | model |
+| DC conductance at each X | 0.167 / 0.019 / 1.415 nS | chopper run |
+| Largest residue over -45 to +45 mV in 0.1 mV steps | 0.742 / 0.726 / 0.710 mV | model with altzin_cal |
+| Final codes at -45 and +45 mV, steps down | 0 and 126, 0 and 127, 0 and 126; none | model with altzin_cal |
+| Gain loss, 5 Mohm arms, bare / 100 nF / eq. (1.4.1) | 0.042 / 0.732 / 0.732%, 0.005 / 0.713 / 0.713%, 0.353 / 1.094 / 1.094% | model |
+| Gain loss, 5 Mohm arms with 40 pF over the rig run's windows | 0.258 / 0.166 / 0.627% | transistors |
+| The same run replayed, and settled | 0.335 and 0.309 / 0.276 and 0.251 / 0.709 and 0.684% | model |
+| Speed against the transistors for one calibration | 55,400 / 54,500 / 52,800 | one run each |
+
+The largest residue exceeds the code step (0.709 mV at typical) by the OTA's offset, which each trial sees with the sign of its chop phase, and the comparator's, both divided by the gain. The codes reach 126 at +45 mV where the DAC's last null lies just above it (45.04 mV at typical).
 
 ## What the model leaves out
 
 - OA is not limited. The comparator reads only the sign of OUT, and without leakage the charge on VG is the same with OA clipped or not, so only the size of OUT in the early trials differs.
 - The leakage currents into VGP and VGN and the servo current are functions that return zero (leakage_p, leakage_n, servo_current). Whatever they return is integrated into the charge on VG at every event, so a record of a second after calibration can show OA's unchopped differential walk and settle once they are filled in. A gate-current model needs each VG's own level, which the differential model doesn't carry; it would add the common level from the vgdc bench's operating point as a parameter. The servo's sensing (OA over whole chop periods, or OUT's phase-to-phase difference) and its steering are not designed yet, so no form is assumed here.
 - The loop is first-order. A loop that rings, or an OTA that slews, is outside it, and the impedance row is where that shows.
-- The transistors' far run keeps a 14 µV deficit at the end of each phase that follows the signal, a DC load of several gigaohms that the model lacks.
 
 ## Benches
 
@@ -56,7 +76,7 @@ The `model` bench (scripts/model_bench.py) runs at the corner: an AC run of each
 |---|---|
 | zin_error_pct | model against transistors, Z_in as the zin bench reads it (whole-phase means of OA times the chop polarity, 1 ohm and 10 Mohm); the model_zin row |
 | zin_model_mohm, zin_transistor_mohm | the two readings |
-| zin_static_mohm | the model's 1/(2 f_chop C_res) |
+| zin_static_mohm | the model's 1/(2 f_chop C_res) beside 2/G_x |
 | gain_model, gain_transistor | held OUT over the EMF, 1 ohm |
 | residue_max_mv | largest input-referred offset after calibration over the sweep, OUT over a chop period divided by the gain |
 | codes_nonmonotonic | steps of the sweep at which the final code falls |
