@@ -175,4 +175,4 @@ The figures below come from the `model` bench (`signoff sim signoff/altzin.toml 
 - **A supply-ramp edge.** The rig's phase signal switches once during the supply ramp, at 2.4 us, so the check that the model chops with the transistor rig starts at 100 us.
 - **Run time of the model in Icarus.** The first loading sweep, with 1 uF sensors and three events a phase, took 108 s for 600,000 phases; static tasks in place of automatic ones gave 99 s. The loading bench now keeps the demodulator tracking and reads OUT just before each chop edge, one event a phase, with 100 nF sensors, which still average the chop charge from 10 kohm arms up.
 - **CPU time.** The comparator bench's deck took 103 s of the model bench; its own sweep of ±5 mV in 0.25 mV steps (bench/model_comp.sp) reads the same 0.1248 mV in under 50 s. The bench took 10.5 CPU minutes at typical in its last single run, 7.6 of them in the three rig runs; in `make model-records`, two corners at a time, the typical run's ngspice decks took 633 s.
-- **A circuit fault for the model row.** The model follows a slower loop as long as it stays linear and first-order, so most slips that move its figures leave its impedance near the transistors'. Each slip below was applied to a scratch copy and the model bench run at typical, before the leakage conductance was added: the whole OTA at a quarter of its current (bias mirror m=4 left out), 0.09% (349.3 against 349.6 Mohm); the second stage at a quarter (w=2u with ng=4), 3.1%; the pair's tail at an eighth (w=2u with ng=8), 23.5%, as the OTA gain fell to 700; both Miller capacitors ten times too large (w=420u), 114%, with OA no longer settled within a phase (held gain 22.4). The last, with the widest margin, is the planted fault (tests/faults/ota_miller_width.patch).
+- **A circuit fault for the model row.** The model follows a slower loop as long as it stays linear and first-order, so most slips that move its figures leave its impedance near the transistors'. Each slip below was applied to a scratch copy and the model bench run at typical, before the leakage conductance was added: the whole OTA at a quarter of its current (bias mirror m=4 left out), 0.09% (349.3 against 349.6 Mohm); the second stage at a quarter (w=2u with ng=4), 3.1%; the pair's tail at an eighth (w=2u with ng=8), 23.5%, as the OTA gain fell to 700; both Miller capacitors ten times too large (w=420u), 114%, with OA no longer settled within a phase (held gain 22.4). The last, with the widest margin, is the planted fault (tests/faults/ota_miller_width.patch); applied as that patch to a copy of the final model bench it read 113.8% (49.4 against 23.1 Mohm).
