@@ -62,7 +62,7 @@ xclkgen vdd 0 clk vdd vdd 0 chop trk rst clko eno ph1 ph1b ph2 ph2b
 xcore vdd 0 inp inn ph1 ph1b ph2 ph2b vgp vgn tail d1p d1n oap oan altzin_core
 xvgbias vdd 0 vgp vgn oap oan rstg rstgb altzin_vgbias
 xdac vdd 0 vgp vgn vcalh vcall q1 park vdd 0 0 0 0 0 0 altzin_dac
-xdemod vdd 0 oap oan outp outn q1 q1b q2 q2b trkg trkgb altzin_demod
+xdemod vdd 0 oap oan outp outn q1 q1b q2 q2b trkg trkgb demp demn altzin_demod
 coutp outp 0 2p
 coutn outn 0 2p
 

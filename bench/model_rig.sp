@@ -1,5 +1,6 @@
 altzin fixed-code rig runs for the real-number model
 .include fixed_code.inc
+.include supply.inc
 
 * A +10 mV then -10 mV differential source around the bridge midpoint, with rsrc
 * across it and csens from each side to ground, in three runs: 1 ohm, 10 Mohm,
@@ -14,7 +15,7 @@ altzin fixed-code rig runs for the real-number model
 .param rsrc=1 csens=0 vin=10m tflip=550u tstop=860u
 .csparam tstop={tstop} rig_ohm={rsrc} rig_farad={csens}
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+xsupply vdd bench_supply
 vmid mid 0 {vexc/2}
 vsp sp mid pwl(0 {vin/2} {tflip} {vin/2} {tflip+1u} {-vin/2})
 vsn mid sn pwl(0 {vin/2} {tflip} {vin/2} {tflip+1u} {-vin/2})
