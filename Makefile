@@ -11,7 +11,7 @@ COSIM_WORK     := $(BUILD)/vlnggen
 # which would otherwise pick up host-specific options such as -march=native.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS LDLIBS OPT USER_CPPFLAGS USER_LDFLAGS USER_LDLIBS OBJCACHE
 
-.PHONY: build setup test proof flow signoff layout robust crossed model-records clean
+.PHONY: build setup test proof flow signoff layout robust crossed model-records datasheet clean
 
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -73,6 +73,13 @@ crossed: build layout
 # sweep and loading table, into model/records/.
 model-records: build layout
 	model/records.sh
+
+# The datasheet's curves, outside CI: impedance and noise from the benches at the
+# corners, and the model's committed records, into doc/datasheet_*.png
+datasheet: build layout
+	signoff sim signoff/altzin.toml zin noise --corner typical,slow_cold,fast_hot --samples 0 --out $(BUILD)/datasheet/locked -j $(JOBS)
+	signoff sim robust/crossed.toml zin --corner $(CROSSED) --samples 0 --out $(BUILD)/datasheet/crossed -j $(JOBS)
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/datasheet model/records doc
 
 # Run vlnggen in its own empty folder, because it refuses to run beside a
 # stray inputs.h. It names the library after the first .v argument, so the
