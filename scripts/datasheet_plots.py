@@ -32,30 +32,34 @@ def row_values(values_csv, row):
     return found
 
 
-def printed(log, name):
-    """A figure printed as 'name = value' in a bench's log."""
+def find(path, pattern, missing):
+    """The first group of a multi-line regular expression in a text file."""
     try:
-        text = Path(log).read_text()
+        text = Path(path).read_text()
     except OSError as error:
-        raise BadWaveform(f"can't read {log}: {error}") from None
-    match = re.search(rf"^{re.escape(name)} = (\S+)$", text, re.MULTILINE)
+        raise BadWaveform(f"can't read {path}: {error}") from None
+    match = re.search(pattern, text, re.MULTILINE)
     if not match:
-        raise BadWaveform(f"{log} prints no {name}")
+        raise BadWaveform(f"{path} {missing}")
     return float(match.group(1))
 
 
+def printed(log, name):
+    """A figure printed as 'name = value' in a bench's log."""
+    return find(log, rf"^{re.escape(name)} = (\S+)$", f"prints no {name}")
+
+
 def model_table(path, columns):
-    """A table that make model-records wrote, with its comment line first."""
+    """A table that make model-records wrote, with its comment line first. Its first
+    column need not rise, unlike a waveform's."""
     try:
         with open(path) as handle:
             if not handle.readline().startswith("#"):
                 raise BadWaveform(f"{path} lacks its generator line")
             header = handle.readline().split()
             rows = np.loadtxt(handle, ndmin=2)
-    except OSError as error:
+    except (OSError, ValueError) as error:
         raise BadWaveform(f"can't read {path}: {error}") from None
-    except ValueError as error:
-        raise BadWaveform(f"{path}: unreadable number: {error}") from None
     if header != columns or rows.shape[1] != len(columns) or len(rows) < 2:
         raise BadWaveform(f"{path}: expected the columns {' '.join(columns)}")
     return {name: rows[:, index] for index, name in enumerate(columns)}
@@ -63,14 +67,7 @@ def model_table(path, columns):
 
 def model_figure(benches, corner, name):
     """A figure of the model bench at one corner from model/records/benches.txt."""
-    try:
-        text = Path(benches).read_text()
-    except OSError as error:
-        raise BadWaveform(f"can't read {benches}: {error}") from None
-    match = re.search(rf"^model {corner}: .*?\b{re.escape(name)}=(\S+?)[,\s]", text, re.MULTILINE)
-    if not match:
-        raise BadWaveform(f"{benches} gives no {name} at {corner}")
-    return float(match.group(1))
+    return find(benches, rf"^model {corner}: .*?\b{re.escape(name)}=(\S+?)[,\s]", f"gives no {name} at {corner}")
 
 
 def plot_loading(records, target):
