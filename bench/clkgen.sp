@@ -21,12 +21,12 @@ rclk clks clk 1k
 * Logic outputs follow their CLK edge by 3 ns, as through the bridges. CHOP rises at
 * 100, 300, 500 ... us, TRK is high in the second half of every phase and falls
 * with each CHOP edge, and RST falls at the 50 us edge of the fifth phase. From the
-* sixth phase on, CMP strobes the comparator as in a search, from the mid-phase
-* edge to the falling edge after it.
+* sixth phase on, CMP strobes the comparator as in a search, from the falling
+* edge 75 us into a phase to the next falling edge.
 vchop chop_d 0 pulse(0 {vdd} 100.003u 1n 1n 99.999u 200u)
 vtrk trk_d 0 pulse(0 {vdd} 150.003u 1n 1n 49.999u 100u)
 vrst rst_d 0 pwl(0 {vdd} 450.003u {vdd} 450.004u 0)
-vcmp cmp_d 0 pulse(0 {vdd} 550.003u 1n 1n 24.999u 100u)
+vcmp cmp_d 0 pulse(0 {vdd} 575.003u 1n 1n 49.999u 100u)
 
 xdut vdd 0 clk en rdy cmp_d chop_d trk_d rst_d clko eno ph1 ph1b ph2 ph2b q1 q1b q2 q2b trk trkb ckc rst rstb park altzin_clkgen
 
@@ -142,7 +142,7 @@ end
 
 * COMPARATOR CLOCK
 * The first rise in each of two phases; a glitch at the 50 us edge would show as 50.
-* CKC must also stay high through the chop edge and fall only at the next 50 us edge.
+* CKC must stay high through the chop edge and fall on the next falling edge.
 meas tran ckc_rise_a when v(ckc)=$&vmid rise=1 from=500u
 meas tran ckc_rise_b when v(ckc)=$&vmid rise=1 from=600u
 if length(ckc_rise_a) > 0 and length(ckc_rise_b) > 0

@@ -51,7 +51,6 @@ xwire m VSS cparasitic c=1f
 
 * CLOCK AND ENABLE
 xclk1 VDD VSS CLK clock_bar altzin_clkgen_inv
-xclk2 VDD VSS clock_bar clock altzin_clkgen_inv
 xclko VDD VSS clock_bar CLKO altzin_clkgen_inv
 xen1 VDD VSS EN RDY enb altzin_clkgen_nand2
 xen2 VDD VSS enb ENO altzin_clkgen_inv
@@ -114,15 +113,11 @@ xpark VDD VSS parkb PARK altzin_clkgen_drv
 xresetp VDD VSS parkb resetp altzin_clkgen_inv
 
 * COMPARATOR CLOCK
-* CMP from the logic is high from the mid-phase edge of a trial phase to the
-* falling CLK edge. CKC = NAND(CMP, CLK) falls as CMP rises, which resets the
-* comparator while OUT tracks, and rises on the falling CLK edge, where the
-* comparator decides. CMP is low at every chop edge, so CKC can't glitch there,
-* and outside the search the comparator stands still.
-xcmp1 VDD VSS CMP_D compare_enable_bar altzin_clkgen_inv
-xcmp2 VDD VSS compare_enable_bar compare_enable altzin_clkgen_inv
-xckc1 VDD VSS compare_enable clock compare altzin_clkgen_nand2
-xckc2 VDD VSS compare compare_bar altzin_clkgen_inv
+* CMP from the logic rises on the falling CLK edge of a trial phase and falls on
+* the next falling edge, so CKC is a buffered copy of it. The comparator holds
+* its decision through the chop edge, where the logic takes DEC, and stands
+* reset outside the search.
+xcmp1 VDD VSS CMP_D compare_bar altzin_clkgen_inv
 xckc VDD VSS compare_bar CKC altzin_clkgen_drv
 
 .ends altzin_clkgen

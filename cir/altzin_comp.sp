@@ -1,36 +1,11 @@
 .subckt altzin_comp VDD VSS INP INN CK DEC
 
-* CLOCK AND SELF-TIMED RESET
-* The StrongARM resets a few gate delays after it has decided, while the
-* demodulator still tracks, and stays reset until CK falls. Its input gates then
-* carry the same charge through the hold half of the phase, so they neither kick
-* nor leak into the held OUT with the sign of the decision.
-xck_p ck_bar CK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xck_n ck_bar CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* decided = NAND(set_b, reset_b)
-xdec_p1 decided set_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdec_p2 decided reset_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdec_n1 decided set_b decided_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xdec_n2 decided_x reset_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* finished, set by decided while CK is high and cleared when CK falls
-xfinn_p1 finished_n_x decided VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfinn_p2 finished_n finished finished_n_x VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfinn_n1 finished_n decided VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfinn_n2 finished_n finished VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfin_p1 finished_x ck_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfin_p2 finished finished_n finished_x VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfin_n1 finished ck_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfin_n2 finished finished_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* evaluate = NOR(ck_bar, finished), clock_b its inverse
-xeval_p1 evaluate_x ck_bar VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xeval_p2 evaluate finished evaluate_x VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xeval_n1 evaluate ck_bar VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xeval_n2 evaluate finished VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xclock_p clock_b evaluate VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xclock_n clock_b evaluate VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* CLOCK
+* The StrongARM evaluates while CK is high and resets while it is low. It reads
+* the demodulator's tracked node, so neither its kick at reset nor its gate
+* current reaches the held OUT.
+xclock_p clock_b CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xclock_n clock_b CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * STRONGARM
 * Evaluates while clock_b is low. All four internal nodes rest at VSS in reset.
@@ -89,14 +64,4 @@ xwire_hold_b hold_b VSS cparasitic c=2f
 * made the time step collapse when the latch was reset.
 xwire_hold_x hold_x VSS cparasitic c=1f
 xwire_holdb_x holdb_x VSS cparasitic c=1f
-xwire_decided_x decided_x VSS cparasitic c=1f
-xwire_finished_n_x finished_n_x VSS cparasitic c=1f
-xwire_finished_x finished_x VSS cparasitic c=1f
-xwire_evaluate_x evaluate_x VSS cparasitic c=1f
-* The self-timed latch nodes carry their wiring too.
-xwire_ck_bar ck_bar VSS cparasitic c=1f
-xwire_decided decided VSS cparasitic c=1f
-xwire_finished finished VSS cparasitic c=1f
-xwire_finished_n finished_n VSS cparasitic c=1f
-xwire_evaluate evaluate VSS cparasitic c=1f
 .ends

@@ -373,7 +373,7 @@ module altzin_ccia_model (
 
     if (trk) out = tracked_out();
 
-    if (cmp_seen && !cmp) dec = out > comparator_offset;
+    if (!cmp_seen && cmp) dec = out > comparator_offset;
     cmp_seen = cmp;
   endtask
 

@@ -22,8 +22,6 @@ module altzin_cal (
   logic       reset_hold;
   logic       recentred;      // the search's re-centring reset is done
   logic       chop_edge;
-  logic       strobe_armed;   // trial phase, from its mid-phase edge
-  logic       strobe_taken;   // the falling edge after it has passed
 
   // ENABLE SYNCHRONISER
   always_ff @(posedge clk or negedge en)
@@ -46,11 +44,9 @@ module altzin_cal (
       reset_hold <= 1'b1;
       recentred  <= 1'b0;
       done       <= 1'b0;
-      strobe_armed <= 1'b0;
     end else if (chop_edge) begin
-      chop         <= !chop;
-      trk          <= 1'b0;
-      strobe_armed <= 1'b0;
+      chop <= !chop;
+      trk  <= 1'b0;
 
       case (step)
         IDLE: step <= RESET;
@@ -93,21 +89,19 @@ module altzin_cal (
         default: step <= IDLE;
       endcase
     end else begin
-      trk          <= 1'b1;
-      strobe_armed <= (step == SEARCH);
+      trk <= 1'b1;
       if (step == SETTLE && count == 2'd0) reset_hold <= 1'b0;
     end
 
-  // COMPARATOR STROBE
-  // CMP is high from the mid-phase edge of a trial phase to the falling CLK
-  // edge 25 us later, where the comparator decides. The two flops change on
-  // opposite edges, so CMP moves with one flop at a time and is low at every
-  // chop edge.
+  // COMPARATOR CLOCK
+  // The comparator decides as CMP rises on the falling CLK edge 75 us into a
+  // trial phase, while the demodulator tracks, and holds DEC through the chop
+  // edge where the search takes it. It resets as CMP falls on the next falling
+  // edge, in the hold half of the following phase, so its kick never reaches
+  // the tracking OUT.
   always_ff @(negedge clk or negedge ready)
-    if (!ready) strobe_taken <= 1'b0;
-    else        strobe_taken <= strobe_armed;
-
-  assign cmp = strobe_armed && !strobe_taken;
+    if (!ready) cmp <= 1'b0;
+    else        cmp <= trk && (step == SEARCH);
 
   // OUTPUTS
   // Force reset and mid-scale code while the synchroniser is low. A two-state

@@ -76,7 +76,7 @@ module altzin_cal_tb;
     #1 if (rst === 1'b1) reset_edges++;
   end
 
-  always @(negedge cmp) if (en === 1'b1) decisions++;
+  always @(posedge cmp) if (en === 1'b1) decisions++;
 
   always @(posedge rst) if (en === 1'b1 && decisions > 0) decisions_at_recentre = decisions;
 

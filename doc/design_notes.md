@@ -125,7 +125,7 @@ Every stop left after the grid above came 30 to 110 ns after a rising CLK edge, 
 
 Every event in the clock generator now follows a CLK edge through gates with edges of a few nanoseconds at most. No RC cell or current-starved gate sets a delay.
 
-- **Comparator clock.** altzin_cal raises CMP at the mid-phase edge of a trial phase and drops it at the falling edge 25 us later (a rising-edge flop arms it, a falling-edge flop ends it, so CMP moves with one flop at a time and is low at every chop edge). CKC = NAND(CMP, CLK) falls as CMP rises, which resets the comparator while OUT tracks, and rises on the falling CLK edge, where the comparator decides. The Icarus reset test passes unchanged.
+- **Comparator clock.** altzin_cal drives CMP from one flop on the falling CLK edge: it rises 75 us into a trial phase and falls 25 us into the next phase, and CKC is a buffered copy of it (comparator timing, below). A first version raised CMP at the mid-phase edge and made CKC = NAND(CMP, CLK), which kept the self-timed comparator; its latch stopped runs (below). The Icarus reset test passes unchanged.
 - **Hold, then break, then make.** The non-overlap pair is two AOI21 gates. Each phase waits for the other's polarity drivers to fall and two long-channel (2 um) inverters after them, and a new CHOP level reaches the AOI gates only while track_open is high, which rises two long-channel stages after the driven TRK has fallen. While the demodulator tracks, the pair holds its state. `signoff sim signoff/altzin.toml clkgen` (schematic): non-overlap 2.6 / 3.3 / 2.4 ns, track switches open before the first chopper or polarity switch turns by 2.7 / 3.5 / 2.4 ns (new project row `track_before_chop`), C_FB shorts open before PARK falls by 2.7 / 3.4 / 2.4 ns (typical / slow_cold / fast_hot). PARK leaves reset through NOR(RST_D, RST two slow stages late).
 - **TRK and TRKB together.** TRKB came from TRK_D through one driver and TRK through an inverter and a driver, so at slow_cold TRKB rose 0.3 ns before TRK fell. In that gap the PMOS track devices' gate edge pushed MP and TP up by 0.28 V while the NMOS still conducted, and OUT stepped by -0.27 mV at a 158 mV level (a run of the polarity deck saving the demodulator's nodes at slow_cold, schematic). An always-on transmission gate in place of the inverter on the TRKB side gives both the same two stages: the step fell to -0.10 mV at slow_cold and +0.05 mV at fast_hot at 160 mV.
 - **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
@@ -140,7 +140,7 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **Where the points go.** In the first 1.3 ms of a typical proof with the clock path timed from CLK edges (a scratch run saving every time point, extracted core), a CLK period takes 400 to 500 points: 120 to 140 in the 15 ns after the logic answers (30 to 45 ns after the edge, the bridges' 3 ns edges and the gate cascades behind them), 30 to 55 on the CLK ramp itself, 50 to 95 at the falling edge, about 50 on the flat points after a rising edge, and 50 to 100 in the quiet halves at the 0.5 us maximum step. Before the clock path changed, a typical 5.34 ms proof took 76,779 accepted points, and a quarter of a quiet CLK period's points went to the RC delay cells' slow ramps.
 - **Earlier attempts** (each with the RC-delay clock path, all withdrawn): truncation tolerance 7 (a latch changed state in one step, above); reltol 1e-3 (a third fewer points, but fast_hot stopped at 1.755 ms); chgtol 1e-13 (half the CPU time once the bench's supply ramp had breakpoints, but five of 11 runs stopped on the delay cells' slow ramps, and the comparator clock timed by the logic alone did not cure the chop-edge stops); a maximum step of 2 us (7% fewer points).
 - **A shorter record (kept).** The +-10 mV steps follow the second calibration only, and the first one holds its bridge for 300 us, for its offset, which is read with the second calibration's gain. The proof simulates 4.74 ms instead of 5.34. It had been withdrawn because the held-output error was then measured after one calibration only while it sat at its limit at slow_cold; with the clock path below it has margin. `scripts/proof_figures.py` takes a calibration with one bridge level or three, with known-answer tests of both.
-- **chgtol 1e-13 in the proof deck (kept).** With the clock path timed from CLK edges the proof took 39,313 / 39,206 / 39,370 accepted points against 56,973 / 56,867 / 56,105 at the default 1e-14 (typical / slow_cold / fast_hot, `signoff sim` of the scratch deck, extracted core), 12 against 17.5 minutes with seven runs on the machine. The figures it moved: gain +0.007, +0.010 and +0.012 V/V; held-output error 0.023 / 0.041 / 0.037% to 0.0095 / 0.053 / 0.059%; the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 12 uV, a residue within one step of a code boundary); the other codes and offsets within 10 uV. It needs the supply ramp in segments (bench/supply.inc) and the bench clock's breakpoints: with an ordinary PULSE clock at this floor the comparator's SR latch changed state in single steps across CLK ramps, and the search went wrong (robust/proof_sweep.txt), while the same PULSE proof at the default floor calibrated correctly. The other benches keep the default.
+- **chgtol 1e-13 in the proof deck (kept).** With the clock path timed from CLK edges the proof took 39,313 / 39,206 / 39,370 accepted points against 56,973 / 56,867 / 56,105 at the default 1e-14 (typical / slow_cold / fast_hot, `signoff sim` of the scratch deck, extracted core), 12 against 17.5 minutes with seven runs on the machine. The figures it moved: gain +0.007, +0.010 and +0.012 V/V; held-output error 0.023 / 0.041 / 0.037% to 0.0095 / 0.053 / 0.059%; the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 12 uV, a residue within one step of a code boundary); the other codes and offsets within 10 uV. It needs the supply ramp in segments (bench/supply.inc). With the self-timed comparator, an ordinary PULSE clock at this floor let the comparator's latches change state in single steps across CLK ramps and the searches ended at codes 58 and 62, while the same proof at the default floor calibrated correctly (codes 119 and 7); at this floor three of the five fast_hot samples also stopped in the self-timed latch (comparator timing, below). With the plain StrongARM the fast_hot samples and the PULSE-clock proof run to the end at this floor with codes 119 and 7. The other benches keep the default.
 - **Maximum step 2 us, with the flat points after a rising edge ended at 80 ns (withdrawn).** The typical proof (5.34 ms record) took 54,069 points against 63,739 with gain and offsets within 0.01% and 2 uV, but the held-output error moved from 0.015 to 0.048%: the whole-period average integrates OUT on the simulator's points, and at 2 us steps through the track window the figure loses its resolution.
 - **The comparator bench** sweeps +-5 mV instead of +-10 mV, 42 decisions instead of 82; the 20 samples' sigma at typical is 1.36 mV, so the range covers more than three and a half sigma.
 
@@ -172,7 +172,9 @@ The whole run took 65 minutes after the installs (3909 s), against 45 aimed for;
 
 ## Comparator timing
 
-- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. Keeping it evaluated through the hold half instead let the gate leakage of the evaluated pair droop the held OUT by 0.12% at slow_cold and 4.2% at fast_hot. The comparator resets itself a few gate delays after it decides, while OUT still tracks, and stays reset until CK falls; since it reads DEMP and DEMN (clock path, above), neither its reset nor its gate current reaches the held OUT.
+- **Held OUT moved by the comparator's reset.** In the first whole-circuit run the held OUT jumped by 8.7% of its value at every chop edge, so the whole-period average gave a gain of 33.2 while the tracked value gave 31.85. The StrongARM was reset at the chop edge, after the demodulator had stopped tracking, and the charge on its 24 um2 input gates changed with the signal. Keeping it evaluated through the hold half instead let the gate leakage of the evaluated pair droop the held OUT by 0.12% at slow_cold and 4.2% at fast_hot. A self-timed reset followed, which reset the StrongARM a few gate delays after it decided and kept it reset until CK fell.
+- **Self-timed latch stopping the run.** With the clock path timed from CLK edges and the proof's charge floor (run time of the proof), three of the five fast_hot mismatch samples stopped with a time step too small, at 0.930, 1.430 and 2.980 ms, each 30 to 32 ns after a mid-phase edge in a trial phase, as CKC fell and cleared the self-timed latch (`signoff sim signoff/altzin.toml proof --corner fast_hot --samples 5`, extracted core). The sample-3 deck, rerun with a build of the kit's PSP model that reports runaway iterates, named the latch's devices (the finished latch and the evaluate gate) at 0.930402 ms, with gate and drain iterates of hundreds of volts.
+- **A plain StrongARM.** Since the comparator reads DEMP and DEMN (clock path, above), neither its kick at reset nor its gate current reaches the held OUT, so the self-timed latch went. CMP from the logic rises on the falling CLK edge 75 us into a trial phase and falls on the next falling edge, in the hold half of the following phase; CKC is a buffered copy of it. The comparator decides as CKC rises, holds its decision through the chop edge where the logic takes DEC, and resets 25 us later. The comparator bench reads a decision time of 15.2 to 15.6 ns and no wrong decision over five samples at typical.
 
 ## Logic
 

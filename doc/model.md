@@ -17,7 +17,7 @@ With s = +1 in phase 1 (XP on INP) and -1 in phase 2, b the bridge output, x = s
 
   and Z_in = 1/(2 f_chop C_res), which is a phase's length over C_res, beside 2/G_x for the leakage.
 - In reset VG is shorted to OA, X sits at the midpoint and the DAC is parked, so at release VG keeps Q_VG = (C_Σ - C_FB') g_r whatever the chop phase (design review R1). The parked chopper shorts the bridge outputs through R_short.
-- OUT follows k_T (-s a) + OUT_0 while TRK is high and holds when it falls. DEC takes OUT > V_cmp when CMP falls.
+- OUT follows k_T (-s a) + OUT_0 while TRK is high and holds when it falls. DEC takes OUT > V_cmp when CMP rises.
 
 C_FB' = C_IN/G - C_Σ/A is the feedback capacitance that the settled gain implies; it exceeds the netlist's C_FB by about 0.4 fF at typical (model bench), which is the pseudo-resistors' and reset switches' share. τ_o is set so that the closed loop settles with the measured τ_L: τ_o = τ_L (1 + A C_FB'/C_Σ).
 
