@@ -130,7 +130,7 @@ Every event in the clock generator now follows a CLK edge through gates with edg
 - **TRK and TRKB together.** TRKB came from TRK_D through one driver and TRK through an inverter and a driver, so at slow_cold TRKB rose 0.3 ns before TRK fell. In that gap the PMOS track devices' gate edge pushed MP and TP up by 0.28 V while the NMOS still conducted, and OUT stepped by -0.27 mV at a 158 mV level (a run of the polarity deck saving the demodulator's nodes at slow_cold, schematic). An always-on transmission gate in place of the inverter on the TRKB side gives both the same two stages: the step fell to -0.10 mV at slow_cold and +0.05 mV at fast_hot at 160 mV.
 - **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
 - **Comparator on the tracked node.** The held OUT at fast_hot drooped by 0.42 mV in 49 us at a 163 mV level, 0.26%, with the comparator's 24 um2 input gates on OUT; with the comparator left out the droop was 0.012 mV. The comparator now reads DEMP and DEMN, the demodulator's nodes ahead of the track switches, which OA drives and which equal OUT while the demodulator tracks, where the comparator decides. Its gate current no longer loads the held OUT.
-- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. Every bench that ramps the supply now takes it from bench/supply.inc in 0.25 us segments, whose corners are breakpoints. The waveform is the same 10 us ramp.
+- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. With 0.25 us segments and the proof's charge floor, the crossed corner ss with best-case passives stopped at 3.83 us; the same build of the PSP model named the clock generator's NOR gates that force the chopper phases in reset, at 0.42 V of supply. Every bench that ramps the supply now takes it from bench/supply.inc in 0.1 us segments, whose corners are breakpoints; that deck then ran through the ramp. The waveform is the same 10 us ramp.
 - **Figures.** The proof (`signoff sim signoff/altzin.toml proof --samples 0`, extracted core, the shorter record and the charge floor of "Run time of the proof") gives held-output errors of 0.0095 / 0.053 / 0.059% (typical / slow_cold / fast_hot), gain 31.874 / 31.905 / 31.587 and offsets of at most 624 / 713 / 509 uV, with codes 119 and 7 at every corner. With the default charge floor the same circuit read 0.023 / 0.041 / 0.037%.
 
 ## Run time of the proof
