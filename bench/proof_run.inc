@@ -4,12 +4,14 @@
 * follows that edge by 1.7 ms. After the first calibration the bridge holds for
 * 300 us, for its offset. After the second, the EMF steps through 0, +10 mV and
 * -10 mV, dwell each. Each level starts 5 us after a chop edge, so it holds one
-* whole chop period after its first phase. The second EN rises a whole number
-* of CLK periods after the first, at least 10 us after the first EN falls, so it
-* keeps the first one's place in the CLK period and its release edge is as sure.
+* whole chop period after its first phase. The second EN rises at least 10 us
+* after the first EN falls, 9.63 us after a rising CLK edge (the first EN's place
+* in the locked proof), so the logic leaves reset on the next rising edge for any
+* ready time under 40 us; the bias restarts faster than from power-up.
 .param tclk=30.37u ten1=40u trdy=8u dwell=300u
 .param tgrid1={tclk+50u*ceil((ten1+trdy-tclk)/50u)} toff1={tgrid1+2004.93u}
-.param ten2={ten1+50u*ceil((toff1+10u-ten1)/50u)}
+.param en2_place=9.63u
+.param ten2={tclk+en2_place+50u*ceil((toff1+10u-tclk-en2_place)/50u)}
 .param tgrid2={tclk+50u*ceil((ten2+trdy-tclk)/50u)}
 .param tstep2={tgrid2+2004.93u} tstop={tstep2+2*dwell+5u}
 .param voff1=40m voff2=-40m vstep=10m

@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # Whole-circuit proofs outside sign-off, at most JOBS at a time. Each run's
 # printout, stops included, goes to robust/proof_sweep.txt in a fixed order.
+# With RESUME=1 the runs whose printout is already in build/robust are kept and
+# only the others run.
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-8}
 out=build/robust
-rm -rf "$out"
+[ "${RESUME:-0}" = 1 ] || rm -rf "$out"
 mkdir -p "$out"
 
 # NAME|ARGUMENTS OF signoff sim
@@ -27,7 +29,9 @@ done
 runs+=("pulse_clock|robust/sweep.toml proof_pulse --corner typical")
 runs+=("pulse_clock_default_chgtol|robust/sweep.toml proof_pulse_default --corner typical")
 
-printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -d '\n' -n 1 bash -c '
+for run in "${runs[@]}"; do
+  [ -s "$out/${run%%|*}.txt" ] || echo "$run"
+done | xargs -P "$jobs" -d '\n' -n 1 bash -c '
   name=${0%%|*}
   signoff sim ${0#*|} --samples 0 --out build/robust/$name -j 1 > build/robust/$name.txt 2>&1' || true
 
