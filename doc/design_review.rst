@@ -5,7 +5,8 @@ The plan was reviewed before design work, and the findings below were designed
 in from the start. Rows R1 to R10 come from that review. Rows S1 to S3 come from
 a second reading of the plan, and rows D1 to D4 are faults that simulation of the
 first transistor design turned up; they changed the plan and are reviewed in the
-same way. Rows B1 to B6 come from the review of the first transistor design.
+same way. Rows B1 to B6 come from the review of the first transistor design,
+and rows C1 to C7 from the review of the drawn core.
 Severity is blocking (the chip fails its function), serious (a limit fails) or
 minor. Figures name the run that made them; "schematic" means every cell from
 its SPICE netlist, "extracted" means the core from its drawn layout and the
@@ -67,7 +68,7 @@ other cells from their netlists.
      - Layout rule for the drawn core (no same-side X-OA adjacency, mirrored
        couplings), drawn in ``layout/altzin_core.py``.
      - ``caps`` on the extracted core (``signoff run signoff/altzin_core.toml``):
-       C_X 93.7 / 92.1 fF and the excess C_res 49.8 fF (project row
+       C_X 105.8 fF and the excess C_res 54.8 fF (project row
        ``cres_excess``); ``zin`` on the extracted core
    * - R7
      - The truncating search leaves up to 1 LSB, and a small StrongARM adds
@@ -116,10 +117,10 @@ other cells from their netlists.
      - serious
      - Designed in with R1: all four chopper switches on during reset, C_FB
        switches released first.
-     - ``proof`` at +-40 mV without mismatch (``signoff sim``, extracted):
-       codes 119 / 7 at typical, 120 / 6 at slow_cold, 120 / 7 at fast_hot;
-       ``make robust`` at +-38.2 mV, typical: codes 117 / 9, 456 uV;
-       ``clkgen``: ``park_delay_ns``
+     - ``proof`` at +-40 mV without mismatch (sign-off run of a clean clone,
+       extracted): codes 119 / 7 at typical, 120 / 6 at
+       slow_cold, 119 / 7 at fast_hot; ``make robust`` at +-38.2 mV, typical:
+       codes 117 / 9, 411 uV (robust/proof_sweep.txt); ``clkgen``: ``park_delay_ns``
    * - S3
      - With EN tied high at power-up the logic is never reset and can wake in
        the done state.
@@ -173,23 +174,20 @@ other cells from their netlists.
        tolerance stays at 1, which also stopped a latch from changing state in
        one step.
      - ``proof`` at the three corners with five samples each, 18 of 18 runs
-       finished (``signoff sim`` and the sign-off run of a clean clone,
-       extracted); ``make robust``: the five crossed corners finish, the
-       +-38.2 mV case stops at 4.280 ms as the comparator's delayed clock
-       resets it (results in robust/; pending list, ``proof_38mv``). A
-       comparator clock timed by the logic let that case finish, but moved the
-       slow_cold held-output error past 0.1%, and was not kept (design notes)
+       finished (sign-off run of a clean clone, extracted); ``make robust``
+       (robust/proof_sweep.txt), with the stops that the slow ramps of the
+       clock path caused taken up in C1
    * - B2
      - The noise row printed a white floor fitted under a flicker slope, while
        the density at 5 kHz, where chopping returns it, was 167 to 186
        nV/rtHz.
      - serious
      - vn_nv is the .noise density at 5 kHz, flicker included, and the fitted
-       floor is printed apart. Pair at 180 um2 a side, 2 uA tail, larger
-       loads. Met at typical and slow_cold; at fast_hot the gate current's shot
-       noise, and its return path, hold it at 134.9 (design notes), so the row
-       stays on the pending list.
-     - ``noise`` (``signoff sim``, extracted): 107.1 / 95.7 / 134.9 nV/rtHz
+       floor is printed apart. A 2 uA tail and larger loads first; with the
+       larger capacitor units of C2 and a wide, short pair the row is met at
+       every corner.
+     - ``noise`` (extracted): 92.3 / 85.1 / 110.9 nV/rtHz (typical / slow_cold /
+       fast_hot), fitted white floor 69.7 / 65.1 / 74.8
    * - B3
      - The track-and-hold folds OA's wideband noise into the band, which no
        transient bench can see.
@@ -200,7 +198,7 @@ other cells from their netlists.
        the 50 us track window, which keeps the track path near 30 kHz. The
        integrate-and-hold that would cut it is not built; listed on the pending
        list as ``sampled_noise``.
-     - ``noise`` (``signoff sim``, extracted): 279.8 / 248.2 / 328.4 nV/rtHz
+     - ``noise`` (extracted): 279.9 / 252.4 / 314.5 nV/rtHz
    * - B4
      - The noise and loop benches held VG at OA, which is not the operating
        point that the circuit keeps.
@@ -216,9 +214,16 @@ other cells from their netlists.
      - With no capacitance at the bridge outputs, the proof's gain shows almost
        none of the loading that Z_in predicts.
      - serious
-     - Not built: the model's sweep at two sensor capacitances comes with the
-       real-number model.
-     - Listed on the pending list as ``model_zin`` and ``loading_sweep``
+     - The real-number model sweeps the gain against bridge arms of 1 kohm to
+       5 Mohm, bare and with 100 nF at each output, beside the loaded-bridge
+       formula, and one transistor run of a capacitive bridge (40 pF on
+       5 Mohm arms) checks it.
+     - ``model`` (``make model-records``, model/records/; doc/model.md):
+       at 5 Mohm arms the model loses 0.04 / 0.004 / 0.35% bare and 0.85 /
+       0.83 / 1.21% with 100 nF, as eq. (1.4.1) of the reference thesis gives
+       for a load that averages the chop charge; the transistor run with
+       40 pF reads 0.34 / 0.29 / 0.71% and the model's replay of it 0.41 /
+       0.34 / 0.78%
    * - B6
      - The proof ran about 20 minutes a run, and the locked rows run it 18
        times.
@@ -232,10 +237,108 @@ other cells from their netlists.
        time, but proofs stopped where a delay cell's slow ramp releases the
        chopper's next phase or the comparator's reset: five of 11, and with
        the comparator clock timed by the logic two before any had finished.
-       A record with the +-10 mV steps after one calibration only, 0.6 ms
-       shorter, was withdrawn because it would have dropped the worse
-       held-output measurement. The re-centring reset of R10 adds 0.6 ms to
-       each proof. Each bench's CPU time is in the design notes.
-     - Sign-off run of a clean clone: 65 minutes (55 to 65 over three runs of
-       the same circuit), 388 of its 475 CPU minutes in the 18 proofs (CPU
-       table in the design notes); still above the 45 minutes aimed for
+       The re-centring reset of R10 adds 0.6 ms to each proof. With the clock
+       path of C1 the stops on slow ramps went, and the proof keeps chgtol
+       1e-13 and a record with the +-10 mV steps after the second calibration
+       only (4.84 ms), which the held output's new margin allows. Each bench's
+       CPU time is in the design notes.
+     - Sign-off run of a clean clone (commit 84f12b9): 44 minutes after the
+       installs, 178 of its 246 CPU minutes of benches in the 18 proofs (CPU
+       table in the design notes); under the 45 minutes that CI must keep,
+       above the 30 aimed for
+   * - C1
+     - Proofs that differ from the locked one (an ordinary PULSE clock with
+       plain EN edges, another bridge-offset pair, another EN-to-CLK timing)
+       stopped with a time step too small 70 to 80 ns after a rising CLK edge
+       in a search, where the comparator's RC-delayed clock reset it.
+     - blocking
+     - No RC cell or current-starved gate sets a delay in the clock path. The
+       comparator's clock is CMP from one falling-edge flop of altzin_cal,
+       buffered; the comparator is a plain StrongARM, since its self-timed
+       latch stopped three fast_hot samples. The non-overlap comes from AOI21
+       gates and gate delays. The bench clock keeps its breakpoint grid. Two
+       stops found on the way were mended at the devices that a build of the
+       PSP model reporting runaway iterates named: the clock generator's gates
+       in the supply ramp (the bench supply now ramps in 50 ns segments) and
+       the RDY driver as the bias's run detector switches (RDY and its NAND
+       carry their wire loads). Design notes, clock path and comparator
+       timing.
+     - ``make robust`` (robust/proof_sweep.txt): the five crossed corners, EN
+       at eight points of a CLK period, five bridge-offset pairs with
+       +-38.2 mV, and a PULSE clock with plain 5 ns EN edges at the proof's
+       charge floor and at ngspice's default. All 20 runs finish
+       (extracted): the EN timings read gain 31.848 to 31.849 and offsets 681
+       to 682 uV, +-38.2 mV ends at codes 117 / 9 with 411 uV, and both PULSE
+       runs at codes 119 / 7. The 18 locked proofs
+       run to the end (sign-off run of a clean clone, extracted). The README
+       says which clock sources simulate through
+   * - C2
+     - The noise row missed at fast_hot (134.9 nV/rtHz), where the gate
+       current's shot noise falls only as 1/C_IN.
+     - serious
+     - C_IN and C_FB units of 9.05 um (124.3 fF, C_IN 32 units), C_PFL units
+       of 9.11 um, the DAC unit scaled to 2.46 um (9.47 fF) so the range stays
+       +-45 mV; the input pair 96/1.5 um a side in twelve fingers and loads of
+       12/24 um. The layout's units changed with them; the array stays
+       common-centroid.
+     - ``noise`` (extracted): 92.3 / 85.1 / 110.9 nV/rtHz (typical / slow_cold / fast_hot), 7.6% margin at fast_hot, and at most 110.7 at the crossings (``make crossed``); ``zin``, ``loop``, ``vgdc``,
+       ``polarity``, ``dac`` and ``caps`` checked again (README)
+   * - C3
+     - CI took 65 minutes against 45, and the CI time was on no list.
+     - serious
+     - The clock path of C1 and the proof's charge floor of 1e-13 (the
+       figures it moves are in the design notes) cut the proof's points from
+       about 57,000 to 41,500; the proof records 4.84 ms. The CI time would
+       stand on the pending list while it is above 45 minutes; it is now
+       under.
+     - CI time printed by .ci/run: 2631 s (44 minutes) on a clean clone of
+       84f12b9; CPU table in the design notes
+   * - C4
+     - The held-output error read 0.080 to 0.104% at slow_cold from run to
+       run, because TRK and the chopper phase fell within the same nanosecond
+       at a chop edge.
+     - serious
+     - TRK falls and the track switches open before any chopper or polarity
+       switch turns: the non-overlap pair takes a new chopper level only after
+       the driven TRK has fallen. TRK and TRKB pass equal stages. The
+       comparator reads the demodulator's nodes ahead of the track switches,
+       so its gate current no longer droops the held OUT. Shorted dummies,
+       which would make the track switches' charge independent of the signal,
+       were tried and not kept: their gate current drooped the held OUT at
+       fast_hot by as much as they saved (design notes).
+     - ``clkgen``: ``track_lead_ns`` (project row ``track_before_chop``);
+       2.7 / 3.5 / 2.4 ns (schematic); ``proof``: ``held_error_pct``
+       0.021 / 0.039 / 0.037% (sign-off run of a clean clone, extracted)
+   * - C5
+     - At ss with best-case passives the held reading of Z_in is negative, so
+       the PFL returns a little more charge than C_IN draws there.
+     - minor
+     - None needed for the rows; the README states where the PFL
+       over-compensates and quotes the loop's margin with a 10 Mohm source.
+     - ``make crossed`` (robust/benches_crossed.txt): at ss_cold_bcs ``zin_held_mohm`` reads -10.5 Gohm while
+       ``zin_mohm`` reads 593.8 Mohm, and ``pm_10meg_deg`` is 50.1 deg
+   * - C6
+     - After reset release the sinks and the pair's gate current set VG at DC
+       with several hundred times the pseudo-resistors' conductance, so OA's
+       unchopped differential walks to many times the OTA's offset and the
+       held OUT steps from phase to phase by up to hundreds of millivolts after
+       20 ms at fast_hot.
+     - blocking
+     - Not built yet: a DC servo of low bandwidth in altzin_vgbias that
+       senses OA's unchopped part at the phase ends and steers the sinks. It
+       stays on the pending list (``servo``), with the held-step row that will
+       judge it.
+     - None yet; the proof's 4.84 ms record ends before the walk shows, and
+       its mismatch samples read held-output errors up to 0.29% at
+       fast_hot, which the project row judges without mismatch only
+   * - C7
+     - With C_PFL = C_FB + C_X/(G - 1), C_res is C_IN/G, so Z_in can't exceed
+       1/(2 f_chop C_IN/G), about 800 Mohm with 124 fF units, and the 1 Gohm
+       stretch row is out of reach by construction.
+     - minor
+     - The design notes state the floor and what the stretch would need
+       (C_PFL toward (C_IN + C_X)/(G - 1) with a trim for the corners, since
+       over-compensation turns Z_in negative, C5). The locked row is
+       unchanged.
+     - ``zin`` at the three corners and ``make crossed``: 519.4 / 535.2 / 378.9
+       Mohm, and 344.5 Mohm at worst over the crossings (ff_hot_wcs)

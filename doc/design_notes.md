@@ -115,7 +115,7 @@ Two runs still stopped with a time step too small after the grid above, each at 
 - **A one-edge test.** A flat PWL source on a resistor adds breakpoints and changes nothing else. With no corners of its own (0 and 2 ms only) the deck stopped exactly as before. With corners 100 and 20 ns before that one edge, or 1 us before it, or 300, 100, 30 and 10 ns before it, the run passed the edge and went on to 1.49 ms. A breakpoint changes no step that ends before it, and the run with no added corners took the same 20,865 points to the same stop, so the runs differ only from the first added corner on: after a long quiet step, the first short step of an edge fails.
 - **Fix.** The bench clock now has two flat points before each edge, 100 and 20 ns ahead (`scripts/bench_clock.py`), so no edge starts right after a step of half a microsecond. With it the whole proofs of fast_hot sample 2 and of ff 1.32 V -10 C run to the end (scratch runs of the sign-off decks, extracted core), and the typical proof's figures stay put: gain 31.8655 against 31.8628, offsets 635.3 and 74.7 uV against 634.7 and 73.6.
 - The proof that fast_hot sample 2 now completes shows a calibration error that its stop had hidden; see "Charge moved while OA clips" under Virtual ground.
-- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners run to the end (robust/proof_crossed.txt: gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7; the settle_diff_mv of four of its five rows, all but ff_hot_wcs, was read with the phase count of a first draft of the figure script, which took the reset phase and the first settle phase, and so reads about 200 mV; the script now takes the two settle phases, as in the ff_hot_wcs row), but the +-38.2 mV case at typical (`make robust`), which finished before both changes, now stops at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator's delayed clock resets it. That is the kind of step that the flat points after each rising edge are there to keep short. Its cause is in the next section; it stays on the pending list (`proof_38mv`).
+- **Still stopping.** With these points and the re-centring reset, the 18 locked proofs and the five crossed corners ran to the end (gain 31.537 to 31.866, offset at most 705 uV, codes 119 or 120 and 6 or 7, in a `make robust` record since replaced), but the +-38.2 mV case at typical, which finished before both changes, then stopped at 4.280 ms, 70 ns after a rising CLK edge in the second search, where the comparator's delayed clock reset it. That is the kind of step that the flat points after each rising edge are there to keep short. Its cause is in the next section, and the clock path after it removed it.
 
 ### Slow ramps in the clock path
 
@@ -130,8 +130,9 @@ Every event in the clock generator now follows a CLK edge through gates with edg
 - **TRK and TRKB together.** TRKB came from TRK_D through one driver and TRK through an inverter and a driver, so at slow_cold TRKB rose 0.3 ns before TRK fell. In that gap the PMOS track devices' gate edge pushed MP and TP up by 0.28 V while the NMOS still conducted, and OUT stepped by -0.27 mV at a 158 mV level (a run of the polarity deck saving the demodulator's nodes at slow_cold, schematic). An always-on transmission gate in place of the inverter on the TRKB side gives both the same two stages: the step fell to -0.10 mV at slow_cold and +0.05 mV at fast_hot at 160 mV.
 - **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
 - **Comparator on the tracked node.** The held OUT at fast_hot drooped by 0.42 mV in 49 us at a 163 mV level, 0.26%, with the comparator's 24 um2 input gates on OUT; with the comparator left out the droop was 0.012 mV. The comparator now reads DEMP and DEMN, the demodulator's nodes ahead of the track switches, which OA drives and which equal OUT while the demodulator tracks, where the comparator decides. Its gate current no longer loads the held OUT.
-- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. With 0.25 us segments and the proof's charge floor, the crossed corner ss with best-case passives stopped at 3.83 us; the same build of the PSP model named the clock generator's NOR gates that force the chopper phases in reset, at 0.42 V of supply. Every bench that ramps the supply now takes it from bench/supply.inc in 0.1 us segments, whose corners are breakpoints; that deck then ran through the ramp. The waveform is the same 10 us ramp.
-- **Figures.** The proof (`signoff sim signoff/altzin.toml proof --samples 0`, extracted core, the shorter record and the charge floor of "Run time of the proof") gives held-output errors of 0.0095 / 0.053 / 0.059% (typical / slow_cold / fast_hot), gain 31.874 / 31.905 / 31.587 and offsets of at most 624 / 713 / 509 uV, with codes 119 and 7 at every corner. With the default charge floor the same circuit read 0.023 / 0.041 / 0.037%.
+- **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. With 0.25 us segments and the proof's charge floor, the crossed corner ss with best-case passives stopped at 3.83 us; the same build of the PSP model named the clock generator's NOR gates that force the chopper phases in reset, at 0.42 V of supply. Every bench that ramps the supply now takes it from bench/supply.inc, whose corners are breakpoints; with 0.1 us segments that deck ran through the ramp, and the segments are now 50 ns (next entry). The waveform is the same 10 us ramp.
+- **Bias start-up at slow_cold sample 4.** In a run of the 18 locked proofs on the clock path above (`signoff sim`, extracted core), slow_cold sample 4 stopped with a time step too small at 41.28 us, 1.3 us after EN rose; the other 17 ran to the end. The bias's run detector compares two currents of about 30 nA and ramps at about 1.3 V/us as the core current grows; the NAND of run and EN and the RDY inverter after it switch on that ramp, with steps of about 50 ns. The deck rerun with the build of the kit's PSP model that reports runaway iterates named the RDY driver (drain iterate 118 V), the clock generator's NAND of EN and RDY (its stack node at -3366 V) and then every gate on EN. RDY had only the 2 fF of the gates it drives. Attempts, each on the first 60 to 70 us of the 18 decks: 10 fF of wire on RDY, which runs from the bias to the clock generator, and 2 fF on the NAND's output let sample 4 pass, but slow_cold sample 1 then stopped at 3.98 us, in the supply ramp at 0.43 V; the same wires with ngspice's default charge floor passed all 18; the supply on from the operating point instead of a ramp failed the transient's operating point at fast_hot samples 1 and 2 (of the five run); the wires with the supply in 50 ns segments passed all 18, and were kept. The segments come from scripts/bench_supply.py, with tests.
+- **Figures.** The 18 locked proofs on this clock path, with the wires and supply segments above (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core, the shorter record and the charge floor of "Run time of the proof"), all run to the end. Without mismatch: held-output errors of 0.021 / 0.039 / 0.037% (typical / slow_cold / fast_hot) against the 0.07% that leaves 30% margin, gain 31.848 / 31.875 / 31.601, offsets of at most 681 / 654 / 574 uV, codes 119 and 7, 120 and 6, 119 and 7. Over the 15 samples the gain lies from 31.549 (fast_hot sample 3) to 31.874 and the offset is at most 820 uV (typical sample 2). With mismatch the held-output error reaches 0.089% at typical (sample 4) and 0.29% at fast_hot (sample 2): there OA carries an unchopped differential after calibration, which the demodulator turns into a phase-to-phase step (design review C6, the servo not built yet); the project row judges the error without mismatch.
 
 ## Run time of the proof
 
@@ -140,35 +141,43 @@ The locked gain and offset rows run the proof at three corners with five mismatc
 - **Where the points go.** In the first 1.3 ms of a typical proof with the clock path timed from CLK edges (a scratch run saving every time point, extracted core), a CLK period takes 400 to 500 points: 120 to 140 in the 15 ns after the logic answers (30 to 45 ns after the edge, the bridges' 3 ns edges and the gate cascades behind them), 30 to 55 on the CLK ramp itself, 50 to 95 at the falling edge, about 50 on the flat points after a rising edge, and 50 to 100 in the quiet halves at the 0.5 us maximum step. Before the clock path changed, a typical 5.34 ms proof took 76,779 accepted points, and a quarter of a quiet CLK period's points went to the RC delay cells' slow ramps.
 - **Earlier attempts** (each with the RC-delay clock path, all withdrawn): truncation tolerance 7 (a latch changed state in one step, above); reltol 1e-3 (a third fewer points, but fast_hot stopped at 1.755 ms); chgtol 1e-13 (half the CPU time once the bench's supply ramp had breakpoints, but five of 11 runs stopped on the delay cells' slow ramps, and the comparator clock timed by the logic alone did not cure the chop-edge stops); a maximum step of 2 us (7% fewer points).
 - **A shorter record (kept).** The +-10 mV steps follow the second calibration only, and the first one holds its bridge for 300 us, for its offset, which is read with the second calibration's gain. The proof simulates 4.74 ms instead of 5.34. It had been withdrawn because the held-output error was then measured after one calibration only while it sat at its limit at slow_cold; with the clock path below it has margin. `scripts/proof_figures.py` takes a calibration with one bridge level or three, with known-answer tests of both.
-- **chgtol 1e-13 in the proof deck (kept).** With the clock path timed from CLK edges the proof took 39,313 / 39,206 / 39,370 accepted points against 56,973 / 56,867 / 56,105 at the default 1e-14 (typical / slow_cold / fast_hot, `signoff sim` of the scratch deck, extracted core), 12 against 17.5 minutes with seven runs on the machine. The figures it moved: gain +0.007, +0.010 and +0.012 V/V; held-output error 0.023 / 0.041 / 0.037% to 0.0095 / 0.053 / 0.059%; the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 12 uV, a residue within one step of a code boundary); the other codes and offsets within 10 uV. It needs the supply ramp in segments (bench/supply.inc). With the self-timed comparator, an ordinary PULSE clock at this floor let the comparator's latches change state in single steps across CLK ramps and the searches ended at codes 58 and 62, while the same proof at the default floor calibrated correctly (codes 119 and 7); at this floor three of the five fast_hot samples also stopped in the self-timed latch (comparator timing, below). With the plain StrongARM the fast_hot samples and the PULSE-clock proof run to the end at this floor with codes 119 and 7. The other benches keep the default.
+- **chgtol 1e-13 in the proof deck (kept).** With the clock path timed from CLK edges the proof took 39,313 / 39,206 / 39,370 accepted points against 56,973 / 56,867 / 56,105 at the default 1e-14 (typical / slow_cold / fast_hot, `signoff sim` of the scratch deck, extracted core), 12 against 17.5 minutes with seven runs on the machine. The figures it moved: gain +0.007, +0.010 and +0.012 V/V; held-output error 0.023 / 0.041 / 0.037% to 0.0095 / 0.053 / 0.059%; the slow_cold +40 mV search ended at code 119 instead of 120 (offset 713 against 12 uV, a residue within one step of a code boundary); the other codes and offsets within 10 uV. It needs the supply ramp in segments (bench/supply.inc). With the self-timed comparator, an ordinary PULSE clock at this floor let the comparator's latches change state in single steps across CLK ramps and the searches ended at codes 58 and 62, while the same proof at the default floor calibrated correctly (codes 119 and 7); at this floor three of the five fast_hot samples also stopped in the self-timed latch (comparator timing, below). With the plain StrongARM the fast_hot samples and the PULSE-clock proof run to the end at this floor with codes 119 and 7. At this floor slow_cold sample 4 then stopped as the bias's ready detector switched, and, with that mended, sample 1 in the supply ramp, until RDY carried its wire and the supply came in 50 ns segments (clock path, above); at the default floor both had passed. The other benches keep the default.
 - **Maximum step 2 us, with the flat points after a rising edge ended at 80 ns (withdrawn).** The typical proof (5.34 ms record) took 54,069 points against 63,739 with gain and offsets within 0.01% and 2 uV, but the held-output error moved from 0.015 to 0.048%: the whole-period average integrates OUT on the simulator's points, and at 2 us steps through the track window the figure loses its resolution.
 - **The comparator bench** sweeps +-5 mV instead of +-10 mV, 42 decisions instead of 82; the 20 samples' sigma at typical is 1.36 mV, so the range covers more than three and a half sigma.
 
-Each bench's cost in the last sign-off run of a clean clone (commit 60be29f, the same circuit and benches as the commit with the re-centring reset; `bash .ci/run`, eight runs at a time on eight cores, with nothing else running), taken as the time from a run's deck to the end of its log; every run is single-threaded, so this is close to its CPU time:
+Each bench's cost in the last sign-off run of a clean clone (commit 84f12b9, `bash .ci/run` with an empty HOME, eight runs at a time on eight cores, with nothing else running), taken as the time from a run's deck to the end of its log (for model, logic and flow, from the first to the last file of the run's folder); every run is single-threaded, so this is close to its CPU time:
 
 | Bench | Runs | CPU minutes, all runs | Longest run, minutes |
 |---|---|---|---|
-| proof | 18 | 387.8 | 22.7 |
-| comp | 20 | 34.6 | 1.9 |
-| zin | 3 | 23.4 | 8.0 |
-| polarity | 3 | 11.9 | 4.1 |
-| clkgen | 3 | 5.0 | 1.7 |
-| startup | 6 | 4.8 | 1.1 |
-| vgdc | 15 | 4.1 | 0.4 |
-| loop | 3 | 2.5 | 0.9 |
-| noise | 3 | 1.2 | 0.6 |
+| proof | 18 | 178.5 | 10.2 |
+| zin | 3 | 17.9 | 6.1 |
+| model | 1 | 11.0 | 11.0 |
+| comp | 20 | 10.5 | 0.6 |
+| polarity | 3 | 10.3 | 3.5 |
+| startup | 6 | 4.3 | 0.9 |
+| clkgen | 3 | 4.2 | 1.4 |
+| vgdc | 15 | 3.8 | 0.4 |
+| flow | 1 | 2.5 | 2.5 |
+| loop | 3 | 1.9 | 0.7 |
+| noise | 3 | 0.7 | 0.2 |
 | vgbias, logic | 1 each | under 0.1 | under 0.1 |
 
-The whole run took 65 minutes after the installs (3909 s), against 45 aimed for; the same circuit's earlier runs took 59 and 55 minutes (3552 and 3291 s), and its proofs 359 CPU minutes in the first of them, so the machine's speed moves the figure by up to a fifth. The proof is four fifths of the CPU time, and three waves of proofs set the run time. The re-centring reset lengthened each proof from 4.74 to 5.34 ms of simulated time, and every tolerance that would have cut the points brought new stops (above), so the time stays above the aim.
+The whole run took 2631 s (44 minutes) after the installs, against 65 minutes for the landed design before the clock path changed: the benches took 33 minutes (1981 s) and the three planted faults 10 minutes (620 s) after them, the longest being the model bench's rerun with the Miller fault. The proofs take about 41,500 points each (typical) against 96,558 with the RC delay cells and the default charge floor. The run is under the 45 minutes that CI must keep and above the 30 aimed for; the faults' run after the benches is the next place to save time.
 
 ## Crossed corners
 
-`make crossed` runs each block's short bench once at the crossings that the specification's ranges allow (robust/crossed.toml: ss 70 C 1.08 V, ff -10 C 1.32 V, ff 70 C 1.08 V, and the MOS corners against the opposite passive corner), and writes what sign-off printed into robust/benches_crossed.txt; `make robust` does the same for the proof (robust/proof_crossed.txt, robust/proof_38mv.txt).
+`make crossed` runs each block's short bench once at the crossings that the specification's ranges allow (robust/crossed.toml: ss 70 C 1.08 V, ff -10 C 1.32 V, ff 70 C 1.08 V, and the MOS corners against the opposite passive corner), and writes what sign-off printed into robust/benches_crossed.txt; `make robust` runs the proof there and in the sweep below (robust/proof_sweep.txt).
 
 - **Pseudo-resistor charge at ff 70 C 1.08 V.** The vgbias bench drove the clipped output to 0.45 + 0.7 V = 1.15 V whatever the supply, and at 1.08 V it read 0.251 fC against 0.2. Above the supply the pseudo-resistor's drain is forward-biased into its n-well, which no output can do. The bench now stops the high side at the supply: 0.188 fC there (`signoff sim robust/crossed.toml vgbias`), and the sign-off corners, whose supply is above 1.15 V at fast_hot, are unchanged.
 - **Noise at ff 70 C.** 134.4 nV/rtHz at 1.08 V and 124.7 with the passives crossed, for the reason in the Noise section. With the larger units and the 96/1.5 um pair, 110.7 and 107.4 (`signoff sim robust/crossed.toml noise --corner ff_hot_low,ff_hot_wcs --samples 0`).
-- robust/benches_crossed.txt is from a rerun of `make crossed` with both bench changes: vgbias reads 0.188 fC at ff 70 C 1.08 V, and the comparator's three samples a crossing take the bench clock.
-- Every other short bench met its rows at the crossings (that rerun, made before the larger units and the 96/1.5 um pair; the core extracted from its layout, the other cells from their netlists, as in sign-off): zin 372.6 Mohm at worst (ff_hot_wcs; 344.9 Mohm with the present core, Input impedance), pm 87.9 deg, cmfb_pm 66.7 deg, start-up 7.8 us, the vgdc saturation margin 82.1 mV (ss_cold_bcs), the comparator's offset sigma at most 1.32 mV over 3 samples (ff_hot_wcs), DAC polarity, non-overlap (22.7 ns at least, ff_cold_high) and release order (43.9 ns at least).
+- **Margins at the crossings now** (robust/benches_crossed.txt, `make crossed` on the final circuit; the core extracted from its layout, the other cells from their netlists, as in sign-off). Every short bench meets its rows: noise 110.7 nV/rtHz at worst (ff 70 C 1.08 V), zin 344.5 Mohm at worst (ff_hot_wcs), pm 90.1 deg, cmfb_pm 57.4 deg at ff 70 C 1.08 V (the closest of all, 2.4 deg above its row: the larger loads slow the common-mode node, OTA above), pm with a 10 Mohm source 50.1 deg (ss_cold_bcs), start-up 7.8 us, vgbias 0.188 fC (ff 70 C 1.08 V), the vgdc saturation margin 130.5 mV (ff 70 C 1.08 V), the comparator's offset sigma at most 0.65 mV over 3 samples, DAC polarity 155.0 mV, non-overlap 2.0 ns, track switches open before the chopper turns by 2.0 ns, and the C_FB switches open before PARK falls by 1.9 ns (all three at ff -10 C 1.32 V).
+
+## Proof sweep
+
+`make robust` (robust/sweep.sh) runs the proof at typical on the bench clock with EN rising at eight points of one CLK period (26 to 69.75 us, CLK rising at 30.37 and 80.37 us), with five bridge-offset pairs other than the locked +-40 mV (+33.1 / -25.7, +18.9 / -36.4, +6.2 / -11.8, +39.5 / -4.3 and +-38.2 mV), and with an ordinary PULSE clock of 20 ns edges and plain 5 ns EN edges, at the proof's charge floor and at ngspice's default; it runs the five crossed corners too, and writes what sign-off printed, stops included, into robust/proof_sweep.txt.
+
+- **The second EN on the wrong side of a CLK edge.** In the first sweep the figure script found no whole chop period in the +10 mV window at EN 63.5 us, and, once the second EN kept the first one's place in the CLK period, at EN 26 us. The bench put the second EN 10 us later in the CLK period than the first, and its step times assumed that the logic leaves reset on the first rising edge 8 us after EN; but the bias restarts in under 4.4 us after a short EN low, so where the second EN fell 4 to 8 us before a rising edge the logic left reset one CLK period earlier than the bench's steps assumed, and the steps fell half a phase off the chop grid. The second EN now rises 9.63 us after a rising edge (the locked proof's place) and at least 10 us after the first EN falls, so any ready time under 40 us leaves reset on the next edge; the locked proof's second calibration moved by one CLK period.
+- **Results** (robust/proof_sweep.txt, extracted core, on the clock path, wires and supply segments above). Every run finishes. The eight EN timings read gain 31.848 to 31.849, offsets 681.0 to 681.9 uV and codes 119 and 7: EN's place in the CLK period moves nothing. The offset pairs end at the codes of their bridges, 72 / 46, 90 / 12, 110 / 27, 119 / 57, with residues of at most 597 uV; the +-38.2 mV case, which stopped at 4.280 ms before the clock path changed, ends at codes 117 and 9 with 411 uV. The PULSE clock with plain EN edges calibrates to codes 119 and 7 with gain 31.848 and 682 uV at the proof's charge floor, and to the same codes with gain 31.844 and 682 uV at the default floor. The five crossed corners read gain 31.572 (ff 70 C 1.08 V) to 31.840, offsets of at most 665 uV and held-output errors of at most 0.029%.
 
 ## Comparator timing
 

@@ -44,23 +44,23 @@ The model takes the caps of the extracted netlist by size, so the mismatch of si
 
 ## Results
 
-From `make model-records` (model/records/), with the transistor runs on the extracted core and every other cell from its netlist, at typical / slow_cold / fast_hot:
+From `make model-records` (model/records/, the run of 2026-12-21 on the final circuit), with the transistor runs on the extracted core and every other cell from its netlist, at typical / slow_cold / fast_hot:
 
 | Figure | typical / slow_cold / fast_hot | Source |
 |---|---|---|
-| Z_in as the zin bench reads it | 599.4 / 603.9 / 417.0 Mohm | model |
-| The same | 595.3 / 614.4 / 412.7 Mohm | transistors |
-| Difference (zin_error_pct, the model_zin row at typical) | 0.69 / 1.71 / 1.04% | |
-| 1/(2 f_chop C_res) beside 2/G_x | 677.8 / 696.3 / 452.0 Mohm | model |
-| DC conductance at each X | 0.167 / 0.019 / 1.415 nS | chopper run |
-| Largest residue over -45 to +45 mV in 0.1 mV steps | 0.742 / 0.726 / 0.710 mV | model with altzin_cal |
-| Final codes at -45 and +45 mV, steps down | 0 and 126, 0 and 127, 0 and 126; none | model with altzin_cal |
-| Gain loss, 5 Mohm arms, bare / 100 nF / eq. (1.4.1) | 0.042 / 0.732 / 0.732%, 0.005 / 0.713 / 0.713%, 0.353 / 1.094 / 1.094% | model |
-| Gain loss, 5 Mohm arms with 40 pF over the rig run's windows | 0.258 / 0.166 / 0.627% | transistors |
-| The same run replayed, and settled | 0.335 and 0.309 / 0.276 and 0.251 / 0.709 and 0.684% | model |
-| Speed against the transistors for one calibration | 55,400 / 54,500 / 52,800 | one run each |
+| Z_in as the zin bench reads it | 522.8 / 528.1 / 381.3 Mohm | model |
+| The same | 512.9 / 537.7 / 379.6 Mohm | transistors |
+| Difference (zin_error_pct, the model_zin row at typical) | 1.93 / 1.78 / 0.44% | |
+| 1/(2 f_chop C_res) beside 2/G_x | 581.7 / 598.7 / 409.6 Mohm | model |
+| DC conductance at each X | 0.167 / 0.017 / 1.414 nS | chopper run |
+| Largest residue over -45 to +45 mV in 0.1 mV steps | 0.714 / 0.717 / 0.722 mV | model with altzin_cal |
+| Final codes at -45 and +45 mV, steps down | 0 and 127, 0 and 127, 0 and 126; none | model with altzin_cal |
+| Gain loss, 5 Mohm arms, bare / 100 nF / eq. (1.4.1) | 0.042 / 0.852 / 0.852%, 0.004 / 0.828 / 0.828%, 0.352 / 1.206 / 1.206% | model |
+| Gain loss, 5 Mohm arms with 40 pF over the rig run's windows | 0.343 / 0.290 / 0.712% | transistors |
+| The same run replayed, and settled | 0.407 and 0.381 / 0.344 and 0.318 / 0.776 and 0.750% | model |
+| Speed against the transistors for one calibration | 47,000 / 48,700 / 54,900 | one run each |
 
-The largest residue exceeds the code step (0.709 mV at typical) by the OTA's offset, which each trial sees with the sign of its chop phase, and the comparator's, both divided by the gain. The codes reach 126 at +45 mV where the DAC's last null lies just above it (45.04 mV at typical).
+The largest residue is about one code step (0.714 mV with the drawn units at the typical capacitor corner), moved by the OTA's offset, which each trial sees with the sign of its chop phase, and by the comparator's, both divided by the gain. The codes reach 126 at +45 mV at fast_hot, where the DAC's last null lies just above it.
 
 ## What the model leaves out
 
