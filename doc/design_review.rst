@@ -269,9 +269,9 @@ other cells from their netlists.
        charge floor and at ngspice's default. All 20 runs finish
        (extracted): the EN timings read gain 31.848 to 31.849 and offsets 681
        to 682 uV, +-38.2 mV ends at codes 117 / 9 with 411 uV, and both PULSE
-       runs at codes 119 / 7. The 18 locked proofs
-       run to the end (sign-off run of a clean clone, extracted). The README
-       says which clock sources simulate through
+       runs at codes 119 / 7. The 18 locked proofs run to the end (sign-off
+       run of a clean clone, extracted). The README says which clock sources
+       simulate through
    * - C2
      - The noise row missed at fast_hot (134.9 nV/rtHz), where the gate
        current's shot noise falls only as 1/C_IN.
@@ -281,8 +281,10 @@ other cells from their netlists.
        +-45 mV; the input pair 96/1.5 um a side in twelve fingers and loads of
        12/24 um. The layout's units changed with them; the array stays
        common-centroid.
-     - ``noise`` (extracted): 92.3 / 85.1 / 110.9 nV/rtHz (typical / slow_cold / fast_hot), 7.6% margin at fast_hot, and at most 110.7 at the crossings (``make crossed``); ``zin``, ``loop``, ``vgdc``,
-       ``polarity``, ``dac`` and ``caps`` checked again (README)
+     - ``noise`` (extracted): 92.3 / 85.1 / 110.9 nV/rtHz (typical /
+       slow_cold / fast_hot), 7.6% margin at fast_hot, and at most 110.7 at
+       the crossings (``make crossed``); ``zin``, ``loop``, ``vgdc``,
+       ``polarity``, ``dac`` and ``caps`` run again (README)
    * - C3
      - CI took 65 minutes against 45, and the CI time was on no list.
      - serious
@@ -304,8 +306,9 @@ other cells from their netlists.
        comparator reads the demodulator's nodes ahead of the track switches,
        so its gate current no longer droops the held OUT. Shorted dummies,
        which would make the track switches' charge independent of the signal,
-       were tried and not kept: their gate current drooped the held OUT at
-       fast_hot by as much as they saved (design notes).
+       were tried and not kept: they left -0.11 mV at slow_cold, and at
+       fast_hot their gate current drooped the held OUT by 0.11 mV over the
+       hold, more than the 0.05 mV step they removed there (design notes).
      - ``clkgen``: ``track_lead_ns`` (project row ``track_before_chop``);
        2.7 / 3.5 / 2.4 ns (schematic); ``proof``: ``held_error_pct``
        0.021 / 0.039 / 0.037% (sign-off run of a clean clone, extracted)
@@ -315,8 +318,9 @@ other cells from their netlists.
      - minor
      - None needed for the rows; the README states where the PFL
        over-compensates and quotes the loop's margin with a 10 Mohm source.
-     - ``make crossed`` (robust/benches_crossed.txt): at ss_cold_bcs ``zin_held_mohm`` reads -10.5 Gohm while
-       ``zin_mohm`` reads 593.8 Mohm, and ``pm_10meg_deg`` is 50.1 deg
+     - ``make crossed`` (robust/benches_crossed.txt): at ss_cold_bcs
+       ``zin_held_mohm`` reads -10.5 Gohm while ``zin_mohm`` reads
+       593.8 Mohm, and ``pm_10meg_deg`` is 50.1 deg
    * - C6
      - After reset release the sinks and the pair's gate current set VG at DC
        with several hundred times the pseudo-resistors' conductance, so OA's
@@ -324,8 +328,9 @@ other cells from their netlists.
        held OUT steps from phase to phase by up to hundreds of millivolts after
        20 ms at fast_hot.
      - blocking
-     - Not built yet: a DC servo of low bandwidth in altzin_vgbias that
-       senses OA's unchopped part at the phase ends and steers the sinks. It
+     - Not built yet. The fix planned is a DC servo of low bandwidth in
+       altzin_vgbias that senses OA's unchopped part at the phase ends and
+       steers the sinks. It
        stays on the pending list (``servo``), with the held-step row that will
        judge it.
      - None yet; the proof's 4.84 ms record ends before the walk shows, and

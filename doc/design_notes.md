@@ -29,7 +29,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 - **Reset switch leaking with a clipped output.** A single NMOS across C_FB moved 3.9 fC in 300 us at fast_hot once OA sat near 0.1 V, because its gate-source voltage is then only -0.1 V. Two NMOS in series still moved 1.2 fC. A T-switch, whose middle node a weak PMOS pulls to VDD when off, brought the charge to 0.04 fC.
 - **Operating point stalled by the pseudo-resistors.** Four off PMOS in series leave two internal nodes tied only to drains of off devices, and ngspice failed to find an operating point (gmin and source stepping, then transient stepping) in the loop bench. Two devices back to back with 80 um channels leak as little (0.14 fC in the R10 run at fast_hot) and converge.
-- **Gate leakage of the input pair.** The thin-oxide pair leaks from each gate, and a pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so the first note here said that VG had no DC level over seconds. The circuit's own operating point says otherwise: VG rises until the leakage finds a way out: 6 to 205 mV above OA in the first design, and 0.15 to 0.3 V in sizing runs of the present OTA without sinks, where the tail leaves saturation at ss 1.08 V. Two NMOS gate-tunnelling sinks (3/3 um, VG to VSS) now take the current and hold VG near OA. The `vgdc` bench searches for the operating point with reset released (`signoff sim signoff/altzin.toml vgdc --samples 0`, extracted core). With the 96/1.5 um pair (Noise) it reads VG - OA of -116 / +8 / -170 mV, pair V_SG 286 / 358 / 204 mV, tail V_DS 561 / 311 / 822 mV, and a smallest saturation margin of 253 / 188 / 134 mV (typical / slow_cold / fast_hot), against -72 / +67 / -132 mV, 322 / 388 / 246 mV, 491 / 228 / 754 mV and 320 / 105 / 198 mV with the 60/3 um pair. With five mismatch samples a corner the margin is at least 133.0 mV (fast_hot sample 3). The loop and noise benches run at the same searched level.
+- **Gate leakage of the input pair.** The thin-oxide pair leaks from each gate, and a pseudo-resistor that stays shut at 0.7 V carries well under a picoampere with a small voltage across it, so the first note here said that VG had no DC level over seconds. The circuit's own operating point says otherwise: VG rises until the leakage finds a way out: 6 to 205 mV above OA in the first design, and 0.15 to 0.3 V in sizing runs of the present OTA without sinks, where the tail leaves saturation at ss 1.08 V. Two NMOS gate-tunnelling sinks (3/3 um, VG to VSS) now take the current and hold VG near OA. The `vgdc` bench searches for the operating point with reset released (`signoff sim signoff/altzin.toml vgdc --samples 0`, extracted core). With the 96/1.5 um pair (Noise) it reads VG - OA of -116 / +8 / -170 mV, pair V_SG 286 / 358 / 204 mV, tail V_DS 561 / 311 / 822 mV, and a smallest saturation margin of 253 / 188 / 134 mV (typical / slow_cold / fast_hot), against -72 / +67 / -132 mV, 322 / 388 / 246 mV, 491 / 228 / 754 mV and 320 / 105 / 198 mV with the 60/3 um pair. With five mismatch samples a corner the margin is at least 132.9 mV (fast_hot sample 3; sign-off run of a clean clone of 84f12b9, extracted core). The loop and noise benches run at the same searched level.
 - **vgdc bench resolving sub-picoampere currents.** The first vgdc deck searched a common and a differential VG level on the probe currents. The differential current is the mismatch of the gate currents, a fraction of a picoampere, below the solver's 1 pA current tolerance, so the differential search wandered and left OA split by up to 0.74 V. A tighter abstol (1e-14 or 1e-16) made the operating point fail. The deck now searches the common level only, keeps VGP - VGN following OAP - OAN, and prints the differential probe current.
 - **Loop bench with the demodulator holding.** At slow_cold the loop bench's operating point with the demodulator holding failed (gmin and source stepping, then a transient fallback), so pm and cmfb_pm had no figure there. The held OUT has no DC path in that state. A 1 GH inductor from each OUT to its own output gives it the level that tracking leaves and is open at the loop's frequencies: slow_cold then reads 89.4 and 82.2 deg (`signoff sim signoff/altzin.toml loop`).
 - **Pair names in the extracted core.** The drawn pair comes back as twelve fingers a side with names from the extraction, so the vgdc deck read no V_DSsat. It now reads it from a replica of one finger on controlled sources at each side's bias.
