@@ -83,6 +83,6 @@ xwire_pg pg VSS cparasitic c=5f
 xwire_ng ng VSS cparasitic c=5f
 xwire_out out_gate VSS cparasitic c=5f
 xwire_vcm VCM VSS cparasitic c=5f
-xwire_rdy RDY VSS cparasitic c=10f  $ RDY runs to the clock generator; without this wire the node held 2 fF of gates
+xwire_rdy RDY VSS cparasitic c=10f  $ RDY runs to the clock generator; without it the node had only the gates it drives
 xwire_readyb ready_b VSS cparasitic c=2f  $ the NAND's output, which run's slow ramp switches
 .ends

@@ -289,8 +289,8 @@ other cells from their netlists.
      - CI took 65 minutes against 45, and the CI time was on no list.
      - serious
      - The clock path of C1 and the proof's charge floor of 1e-13 (the
-       figures it moves are in the design notes) cut the proof's points from
-       about 57,000 to 41,500; the proof records 4.84 ms. The CI time would
+       figures it moves are in the design notes) cut the typical proof's
+       accepted time points from 76,779 to 41,498; the proof records 4.84 ms. The CI time would
        stand on the pending list while it is above 45 minutes; it is now
        under.
      - CI time printed by .ci/run: 2631 s (44 minutes) on a clean clone of

@@ -131,7 +131,7 @@ Every event in the clock generator now follows a CLK edge through gates with edg
 - **Dummies tried, not kept.** Half-size shorted dummies on OUT, driven by the opposite phase, cut the fast_hot step to +0.006 mV but left -0.11 mV at slow_cold, and their gate current drooped the held OUT by 0.11 mV over the 49 us of hold at fast_hot (same runs).
 - **Comparator on the tracked node.** The held OUT at fast_hot drooped by 0.42 mV in 49 us at a 163 mV level, 0.26%, with the comparator's 24 um2 input gates on OUT; with the comparator left out the droop was 0.012 mV. The comparator now reads DEMP and DEMN, the demodulator's nodes ahead of the track switches, which OA drives and which equal OUT while the demodulator tracks, where the comparator decides. Its gate current no longer loads the held OUT.
 - **Supply ramp in segments.** With the changes above, the polarity deck at slow_cold stopped with a time step too small at 3.36 us, during the supply ramp at about 0.36 V, for every variant tried, including the original track drive; the same deck had passed before with the dummies. With the ramp in 0.5 us segments those runs finished, but after the capacitor-unit change (Noise, below) the polarity deck stopped at 1.58 us at typical with one segment and at 3.72 us at slow_cold with 0.5 us segments; a scratch build of the kit's PSP model that reports runaway iterates named the clock generator's long-channel inverters at a few hundred millivolts of supply. With 0.25 us segments and the proof's charge floor, the crossed corner ss with best-case passives stopped at 3.83 us; the same build of the PSP model named the clock generator's NOR gates that force the chopper phases in reset, at 0.42 V of supply. Every bench that ramps the supply now takes it from bench/supply.inc, whose corners are breakpoints; with 0.1 us segments that deck ran through the ramp, and the segments are now 50 ns (next entry). The waveform is the same 10 us ramp.
-- **Bias start-up at slow_cold sample 4.** In a run of the 18 locked proofs on the clock path above (`signoff sim`, extracted core), slow_cold sample 4 stopped with a time step too small at 41.28 us, 1.3 us after EN rose; the other 17 ran to the end. The bias's run detector compares two currents of about 30 nA and ramps at about 1.3 V/us as the core current grows; the NAND of run and EN and the RDY inverter after it switch on that ramp, with steps of about 50 ns. The deck rerun with the build of the kit's PSP model that reports runaway iterates named the RDY driver (drain iterate 118 V), the clock generator's NAND of EN and RDY (its stack node at -3366 V) and then every gate on EN. RDY had only the 2 fF of the gates it drives. Attempts, each on the first 60 to 70 us of the 18 decks: 10 fF of wire on RDY, which runs from the bias to the clock generator, and 2 fF on the NAND's output let sample 4 pass, but slow_cold sample 1 then stopped at 3.98 us, in the supply ramp at 0.43 V; the same wires with ngspice's default charge floor passed all 18; the supply on from the operating point instead of a ramp failed the transient's operating point at fast_hot samples 1 and 2 (of the five run); the wires with the supply in 50 ns segments passed all 18, and were kept. The segments come from scripts/bench_supply.py, with tests.
+- **Bias start-up at slow_cold sample 4.** In a run of the 18 locked proofs on the clock path above (`signoff sim`, extracted core), slow_cold sample 4 stopped with a time step too small at 41.28 us, 1.3 us after EN rose; the other 17 ran to the end. The bias's run detector compares two currents of about 30 nA and ramps at about 1.3 V/us as the core current grows; the NAND of run and EN and the RDY inverter after it switch on that ramp, with steps of about 50 ns. The deck rerun with the build of the kit's PSP model that reports runaway iterates named the RDY driver (drain iterate 118 V), the clock generator's NAND of EN and RDY (its stack node at -3366 V) and then every gate on EN. RDY had no wire load, only the gates it drives. Attempts, each on the first 60 to 70 us of the 18 decks: 10 fF of wire on RDY, which runs from the bias to the clock generator, and 2 fF on the NAND's output let sample 4 pass, but slow_cold sample 1 then stopped at 3.98 us, in the supply ramp at 0.43 V; the same wires with ngspice's default charge floor passed all 18; the supply on from the operating point instead of a ramp failed the transient's operating point at fast_hot samples 1 and 2 (of the five run); the wires with the supply in 50 ns segments passed all 18, and were kept. The segments come from scripts/bench_supply.py, with tests.
 - **Figures.** The 18 locked proofs on this clock path, with the wires and supply segments above (`signoff sim signoff/altzin.toml proof --samples 5`, extracted core, the shorter record and the charge floor of "Run time of the proof"), all run to the end. Without mismatch: held-output errors of 0.021 / 0.039 / 0.037% (typical / slow_cold / fast_hot) against the 0.07% that leaves 30% margin, gain 31.848 / 31.875 / 31.601, offsets of at most 681 / 654 / 574 uV, codes 119 and 7, 120 and 6, 119 and 7. Over the 15 samples the gain lies from 31.549 (fast_hot sample 3) to 31.874 and the offset is at most 820 uV (typical sample 2). With mismatch the held-output error reaches 0.089% at typical (sample 4) and 0.29% at fast_hot (sample 2): there OA carries an unchopped differential after calibration, which the demodulator turns into a phase-to-phase step (design review C6, the servo not built yet); the project row judges the error without mismatch.
 
 ## Run time of the proof
@@ -162,7 +162,7 @@ Each bench's cost in the last sign-off run of a clean clone (commit 84f12b9, `ba
 | noise | 3 | 0.7 | 0.2 |
 | vgbias, logic | 1 each | under 0.1 | under 0.1 |
 
-The whole run took 2631 s (44 minutes) after the installs, against 65 minutes for the landed design before the clock path changed: the benches took 33 minutes (1981 s) and the three planted faults 10 minutes (620 s) after them, the longest being the model bench's rerun with the Miller fault. The proofs take about 41,500 points each (typical) against 96,558 with the RC delay cells and the default charge floor. The run is under the 45 minutes that CI must keep and above the 30 aimed for; the faults' run after the benches is the next place to save time.
+The whole run took 2631 s (44 minutes) after the installs, against 65 minutes for the landed design before the clock path changed: the benches took 33 minutes (1981 s) and the three planted faults 10 minutes (620 s) after them, the longest being the model bench's rerun with the Miller fault. The typical proof now takes 41,498 accepted time points, against 76,779 with the RC delay cells and the default charge floor. The run is under the 45 minutes that CI must keep and above the 30 aimed for; the faults' run after the benches is the next place to save time.
 
 ## Crossed corners
 
