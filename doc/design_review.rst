@@ -244,8 +244,8 @@ other cells from their netlists.
        CPU time is in the design notes.
      - Sign-off run of a clean clone (commit 84f12b9): 44 minutes after the
        installs, 178 of its 246 CPU minutes of benches in the 18 proofs (CPU
-       table in the design notes); under the 45 minutes that CI must keep,
-       above the 30 aimed for
+       table in the design notes); a second run took 46 minutes, so the time
+       sits at the 45 that CI must keep (pending list, ``ci_time``)
    * - C1
      - Proofs that differ from the locked one (an ordinary PULSE clock with
        plain EN edges, another bridge-offset pair, another EN-to-CLK timing)
@@ -290,11 +290,11 @@ other cells from their netlists.
      - serious
      - The clock path of C1 and the proof's charge floor of 1e-13 (the
        figures it moves are in the design notes) cut the typical proof's
-       accepted time points from 76,779 to 41,498; the proof records 4.84 ms. The CI time would
-       stand on the pending list while it is above 45 minutes; it is now
-       under.
-     - CI time printed by .ci/run: 2631 s (44 minutes) on a clean clone of
-       84f12b9; CPU table in the design notes
+       accepted time points from 76,779 to 41,498; the proof records 4.84 ms. The CI time stands
+       on the pending list while it is above 45 minutes.
+     - CI time printed by .ci/run on clean clones: 2631 s (44 minutes, 84f12b9)
+       and 2785 s (46 minutes, 2a9563f, the same circuit); on the pending list
+       as ``ci_time``; CPU table in the design notes
    * - C4
      - The held-output error read 0.080 to 0.104% at slow_cold from run to
        run, because TRK and the chopper phase fell within the same nanosecond

@@ -76,7 +76,7 @@ At ss with best-case passives (ss_cold_bcs) the PFL returns a little more charge
 
 ## Sign-off time
 
-The sign-off run of a clean clone (`bash .ci/run`, commit 84f12b9, with an empty HOME and nothing else running) took 2631 s, 44 minutes, on eight cores after the installs: 33 minutes for the benches, whose 246 CPU minutes are 178 in the 18 proofs (about 10 minutes each), and 10 minutes for the three planted faults after them. That is under the 45 minutes that CI must keep and above the 30 aimed for; the CPU table is in doc/design_notes.md.
+The sign-off run of a clean clone (`bash .ci/run`, commit 84f12b9, with an empty HOME and nothing else running) took 2631 s, 44 minutes, on eight cores after the installs: 33 minutes for the benches, whose 246 CPU minutes are 178 in the 18 proofs (about 10 minutes each), and 10 minutes for the three planted faults after them. A second run of the same circuit (commit 2a9563f, a clean clone in a fresh folder) took 2785 s, 46 minutes. The time sits at the 45 minutes that CI must keep, above the 30 aimed for, so it stands on the pending list (ci_time); the CPU table is in doc/design_notes.md.
 
 ## Running it
 

@@ -162,7 +162,7 @@ Each bench's cost in the last sign-off run of a clean clone (commit 84f12b9, `ba
 | noise | 3 | 0.7 | 0.2 |
 | vgbias, logic | 1 each | under 0.1 | under 0.1 |
 
-The whole run took 2631 s (44 minutes) after the installs, against 65 minutes for the landed design before the clock path changed: the benches took 33 minutes (1981 s) and the three planted faults 10 minutes (620 s) after them, the longest being the model bench's rerun with the Miller fault. The typical proof now takes 41,498 accepted time points, against 76,779 with the RC delay cells and the default charge floor. The run is under the 45 minutes that CI must keep and above the 30 aimed for; the faults' run after the benches is the next place to save time.
+The whole run took 2631 s (44 minutes) after the installs, against 65 minutes for the landed design before the clock path changed: the benches took 33 minutes (1981 s) and the three planted faults 10 minutes (620 s) after them, the longest being the model bench's rerun with the Miller fault. The typical proof now takes 41,498 accepted time points, against 76,779 with the RC delay cells and the default charge floor. A second clean-clone run of the same circuit (commit 2a9563f, a fresh folder from mktemp -d) took 2785 s (46 minutes): benches 2098 s, faults 655 s, the proofs 187.0 CPU minutes, so the machine's speed moves the figure by about 5%. The time sits at the 45 minutes that CI must keep, above the 30 aimed for, and stands on the pending list (ci_time); the faults' run after the benches is the next place to save time.
 
 ## Crossed corners
 
